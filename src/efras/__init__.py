@@ -1,0 +1,1 @@
+"""Efras: SABL and CRSABL cell library for IHP SG13G2."""

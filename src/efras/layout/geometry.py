@@ -1,0 +1,234 @@
+"""Double-height cell frame and drawing primitives."""
+
+import math
+from dataclasses import dataclass, field
+
+DIFFUSION = {"n": "ndiff", "p": "pdiff", "hvn": "hvndiff", "hvp": "hvpdiff"}
+DIFFUSION_CONTACT = {"n": "ndc", "p": "pdc", "hvn": "hvndc", "hvp": "hvpdc"}
+
+
+@dataclass
+class Pin:
+    name: str
+    layer: str
+    box: tuple
+    direction: str
+    use: str = "signal"
+    abutment: bool = False
+
+
+@dataclass
+class Strip:
+    """Transistors sharing one diffusion: contact centres, gate edges and extent."""
+
+    kind: str
+    y0: float
+    y1: float
+    x0: float
+    x1: float
+    gates: list
+    contacts: list = field(default_factory=list)
+
+
+class Half:
+    """Bottom or top row of a double-height cell; the top row is the bottom one mirrored about the VDD rail."""
+
+    def __init__(self, cell, top):
+        self.cell = cell
+        self.top = top
+
+    def y(self, value):
+        return self.cell.height - value if self.top else value
+
+    def box(self, x0, y0, x1, y1):
+        a, b = self.y(y0), self.y(y1)
+        return (x0, min(a, b), x1, max(a, b))
+
+    def paint(self, layer, x0, y0, x1, y1):
+        self.cell.paint(layer, *self.box(x0, y0, x1, y1))
+
+
+class Cell:
+    def __init__(self, name, kit, sites):
+        self.name = name
+        self.kit = kit
+        self.rules = kit.rules
+        self.grid = kit.grid
+        self.site_width, self.row = kit.site
+        self.sites = sites
+        self.width = self.snap(sites * self.site_width)
+        self.height = self.snap(2 * self.row)
+        self.shapes = []
+        self.pins = []
+        self.psd_band = None
+        self.bottom = Half(self, top=False)
+        self.top = Half(self, top=True)
+
+    # Grid
+    def snap(self, value):
+        return round(round(value / self.grid) * self.grid, 4)
+
+    def snap_up(self, value):
+        return round(math.ceil(value / self.grid - 1e-6) * self.grid, 4)
+
+    def snap_down(self, value):
+        return round(math.floor(value / self.grid + 1e-6) * self.grid, 4)
+
+    def r(self, name):
+        return self.rules[name]
+
+    def paint(self, layer, x0, y0, x1, y1):
+        box = tuple(self.snap(v) for v in (x0, y0, x1, y1))
+        if box[0] >= box[2] or box[1] >= box[3]:
+            raise ValueError(f"{self.name}: empty {layer} box {box}")
+        self.shapes.append((layer, box))
+
+    def pin(self, name, layer, box, direction, use="signal", abutment=False):
+        self.pins.append(Pin(name, layer, tuple(self.snap(v) for v in box), direction, use, abutment))
+
+    # Derived dimensions
+    @property
+    def tap_half_height(self):
+        return self.r("Cnt.a") / 2 + self.r("Cnt.c")
+
+    @property
+    def rail_half_width(self):
+        return self.kit.rail_width / 2
+
+    @property
+    def diffusion_clearance(self):
+        """Least distance from diffusion to the cell's side edge."""
+        return self.edge_clearance("Act.b")
+
+    def edge_clearance(self, rule):
+        """Least distance from the cell edge for a shape whose own spacing rule is 'rule'."""
+        return self.snap_up(self.r(rule) / 2)
+
+    # Frame
+    def frame(self, crossings=()):
+        """Rails, taps and NWell band; 'crossings' are x spans where poly passes under the VDD rail."""
+        width, row, height = self.width, self.row, self.height
+        rail = self.rail_half_width
+        tap = self.tap_half_height
+
+        for y in (0.0, height):
+            self.paint("metal1", 0, y - rail, width, y + rail)
+            self.paint("psd", 0, y - tap, width, y + tap)
+        self.paint("metal1", 0, row - rail, width, row + rail)
+
+        # Break the NWell tap where poly crosses the VDD rail
+        keepout = sorted((x0 - self.r("Gat.d"), x1 + self.r("Gat.d")) for x0, x1 in crossings)
+        pieces, start = [], 0.0
+        for x0, x1 in keepout:
+            pieces.append((start, x0))
+            start = max(start, x1)
+        pieces.append((start, width))
+        least_length = self.r("Act.d") / (2 * tap)
+        for x0, x1 in pieces:
+            if x1 - x0 >= least_length:
+                self.paint("nsd", x0, row - tap, x1, row + tap)
+        self.tap_contacts("psc", 0.0, [(0.0, width)])
+        self.tap_contacts("psc", height, [(0.0, width)])
+        self.tap_contacts("nsc", row, [p for p in pieces if p[1] - p[0] >= least_length])
+
+        well = self.kit.well
+        self.paint("nwell", -well.side_overhang, well.bottom, width + well.side_overhang, height - well.bottom)
+
+        # Full-width pSD bands over the PMOS rows, so abutted cells merge them without notches
+        overhang = max(0.0, self.r("pSD.c") - self.diffusion_clearance)
+        band_low = well.bottom + self.r("NW.c") - self.r("pSD.i")
+        band_high = row - tap - self.r("pSD.d1")
+        self.psd_band = tuple(self.snap(v) for v in (-overhang, band_low, width + overhang, band_high))
+
+        self.pin("VSS", "metal1", (0, -rail, width, rail), "inout", "ground", abutment=True)
+        self.pin("VSS", "metal1", (0, height - rail, width, height + rail), "inout", "ground", abutment=True)
+        self.pin("VDD", "metal1", (0, row - rail, width, row + rail), "inout", "power", abutment=True)
+
+    def tap_contacts(self, layer, y, pieces):
+        half = self.r("Cnt.a") / 2
+        for index in range(self.sites):
+            x = (index + 0.5) * self.site_width
+            for x0, x1 in pieces:
+                if x0 + self.r("Cnt.c") <= x - half and x + half <= x1 - self.r("Cnt.c"):
+                    self.paint(layer, x - half, y - half, x + half, y + half)
+
+    # Devices
+    def strip(self, half, kind, y0, y1, gates, contacts):
+        """Transistors on one diffusion from y0 to y1 (local to the half).
+
+        gates: (x_left, length) in order; contacts: one flag per diffusion node (len(gates) + 1).
+        """
+        if len(contacts) != len(gates) + 1:
+            raise ValueError(f"{self.name}: {len(gates)} gates need {len(gates) + 1} contact flags")
+        cut, enclosure, to_gate = self.r("Cnt.a"), self.r("Cnt.c"), self.r("Cnt.f")
+        centres = []
+        first = gates[0][0]
+        centres.append(first - to_gate - cut / 2 if contacts[0] else None)
+        for (left, length), (right, _), flag in zip(gates, gates[1:], contacts[1:-1]):
+            gap = right - (left + length)
+            need = 2 * to_gate + cut if flag else self.r("Gat.b")
+            if gap < need - 1e-6:
+                raise ValueError(f"{self.name}: gates at {left} and {right} are {gap:.3f} apart, {need:.3f} needed")
+            centres.append((left + length + right) / 2 if flag else None)
+        last = gates[-1][0] + gates[-1][1]
+        centres.append(last + to_gate + cut / 2 if contacts[-1] else None)
+
+        overhang = self.r("Act.c")
+        x0 = centres[0] - cut / 2 - enclosure if contacts[0] else first - overhang
+        x1 = centres[-1] + cut / 2 + enclosure if contacts[-1] else last + overhang
+        half.paint(DIFFUSION[kind], x0, y0, x1, y1)
+
+        endcap = self.r("Gat.c")
+        for left, length in gates:
+            half.paint("poly", left, y0 - endcap, left + length, y1 + endcap)
+
+        metal_end = self.r("M1.c1")
+        for centre in centres:
+            if centre is None:
+                continue
+            half.paint(DIFFUSION_CONTACT[kind], centre - cut / 2, y0 + enclosure, centre + cut / 2, y1 - enclosure)
+            half.paint("metal1", centre - cut / 2, y0 + enclosure - metal_end, centre + cut / 2, y1 - enclosure + metal_end)
+        return Strip(kind, y0, y1, x0, x1, list(gates), centres)
+
+    def poly_contact(self, half, x, y, horizontal=True):
+        """Poly contact centred at (x, y); returns the Metal1 pad box (local to the half)."""
+        cut = self.r("Cnt.a") / 2
+        poly = cut + self.r("Cnt.d")
+        half.paint("poly", x - poly, y - poly, x + poly, y + poly)
+        half.paint("pc", x - cut, y - cut, x + cut, y + cut)
+        end = self.r("M1.c1")
+        if horizontal:
+            box = (x - cut - end, y - cut, x + cut + end, y + cut)
+        else:
+            box = (x - cut, y - cut - end, x + cut, y + cut + end)
+        half.paint("metal1", *box)
+        return box
+
+
+class Rows:
+    """Where diffusion may lie in a row, local to the half: NMOS near VSS, PMOS near VDD."""
+
+    def __init__(self, cell):
+        r = cell.r
+        tap = cell.tap_half_height
+        rail = cell.rail_half_width
+        well = cell.kit.well.bottom
+        contact_metal = r("Cnt.c") - r("M1.c1")
+
+        # Lowest NMOS diffusion: tap spacing, and Metal1 clear of the VSS rail
+        self.n_low = cell.snap_up(max(tap + r("pSD.j") + r("pSD.c1"), rail + r("M1.b") - contact_metal))
+        self.n_high = cell.snap_down(well - r("NW.d"))
+        self.p_low = cell.snap_up(well + r("NW.c"))
+        self.p_high = cell.snap_down(min(cell.row - tap - r("pSD.i") - r("pSD.d1"),
+                                         cell.row - rail - r("M1.b") + contact_metal))
+
+        # Thick-oxide devices: ThickGateOx reaches TGO.a past their diffusion and keeps TGO.b from the taps
+        oxide = r("TGO.a") + r("TGO.b")
+        self.hvn_low = cell.snap_up(max(tap + r("pSD.j1") + r("pSD.c1"), tap + oxide,
+                                        rail + r("M1.b") - contact_metal))
+        self.hvn_high = cell.snap_down(well - r("NW.d1"))
+        self.hvp_low = cell.snap_up(well + r("NW.c1"))
+        self.hvp_high = cell.snap_down(min(cell.row - tap - r("pSD.i1") - r("pSD.d1"), cell.row - tap - oxide,
+                                           cell.row - rail - r("M1.b") + contact_metal))
+        # Keep ThickGateOx TGO.e / 2 inside each side edge, so the oxide of abutted cells never comes closer than TGO.e
+        self.hv_clearance = cell.snap_up(max(oxide, r("TGO.e") / 2 + r("TGO.a")))
