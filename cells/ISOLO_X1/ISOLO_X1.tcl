@@ -151,5 +151,5 @@ property LEFsymmetry "X Y"
 # Outputs
 select top cell
 gds write ISOLO_X1.gds
-lef write ISOLO_X1.lef
+lef write ISOLO_X1.lef -nomaster
 quit -noprompt

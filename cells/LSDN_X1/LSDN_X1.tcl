@@ -128,5 +128,5 @@ property LEFsymmetry "X Y"
 # Outputs
 select top cell
 gds write LSDN_X1.gds
-lef write LSDN_X1.lef
+lef write LSDN_X1.lef -nomaster
 quit -noprompt

@@ -1,6 +1,7 @@
 """Process kit access."""
 
 import json
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -61,7 +62,7 @@ class Rules:
         if key not in self.values:
             raise KitError(f"rule {name} is missing from {self.source}")
         value = self.values[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise KitError(f"rule {name} in {self.source} is not a number: {value!r}")
         return float(value)
 

@@ -79,7 +79,7 @@ def emit_tcl(cell, command):
         "# Outputs",
         "select top cell",
         f"gds write {cell.name}.gds",
-        f"lef write {cell.name}.lef",
+        f"lef write {cell.name}.lef -nomaster",
         "quit -noprompt",
         "",
     ]

@@ -1,0 +1,50 @@
+# Efras cell library flow
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+CONFIG := signoff/efras.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+CELLS := $(notdir $(wildcard cells/*))
+
+export PYTHONPATH := $(CURDIR)/src
+
+.PHONY: all test cells views extract signoff pytest pending clean
+
+all: signoff
+
+test: signoff pytest pending
+
+# Python environment with the packages the project imports
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# Magic Tcl into build/tcl, then GDS and LEF into build/cells
+cells: $(PYTHON)
+	$(PYTHON) -m efras.layout --out build/tcl --build build/cells --jobs $(JOBS)
+
+# Refresh the committed Tcl and LEF after a generator change
+views: cells
+	$(PYTHON) -m efras.layout --out cells
+	for cell in $(CELLS); do cp build/cells/$$cell.lef cells/$$cell/; done
+
+extract: cells
+	signoff extract $(CONFIG)
+
+signoff: cells
+	@mkdir -p build
+	signoff run $(CONFIG) | tee build/signoff.txt
+
+pytest: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v -E '^\s*(#|$$)' signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,114 @@
+Design review findings
+======================
+
+This table holds the findings of the design review of the architecture (R1 to R14) and of a second review of the plan (S1 to S6), which read the plan and ran no simulation. Every row names the bench, check or run that covers it, and a row whose part is not built yet names that part and stands on the pending list (``signoff/pending``) until the part lands. When you land a part, you update its rows here and its entries in the pending list together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 32 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Test or run
+   * - R1
+     - high
+     - The first charge_share bench only set the inputs to 0 before CLK rose. When the inputs of an A = B = 1 evaluation are held through precharge, node W recharges in about 20 ps, so A finds no charge to share and a gate with a broken feedback network still passes.
+     - The bench evaluates A = B = 1, drops all four inputs at least 1 ns before CLK falls and holds them at 0 through precharge. It then sweeps the gap from A to B from 50 ps to half a clock period and prints v(W) at the CLK rise against the specification's limit.
+     - charge_share bench with its v(W) figure, at -40 C and 125 C. Not built yet, listed as pending. Comes with the SABL_AND2 and CRSABL_AND2 part.
+   * - R2
+     - high
+     - The feedback_open patch tied the gate of M1 to VSS. The feedback network holds M1 off anyway while charge is shared, so the patched gate behaves like a correct one and the fault is never caught.
+     - The patch cuts the gate of M1 from the feedback network and ties it to VDD. That is the plain SABL arrangement shown failing in Charge Recycling Sense Amplifier Based Logic (Tiri, Verbauwhede), section 2.5.
+     - The feedback_open fault must fail ``spec:charge_share``. Not built yet, listed as pending. Comes with the three faults of the SABL_AND2 and CRSABL_AND2 part.
+   * - R3
+     - medium
+     - The fault entries had no build step. Because signoff copies the built GDS and netlist, a patch to the layout generator would never reach LVS or a bench, and all three faults would pass unseen.
+     - Each fault entry has a build that regenerates the Tcl, GDS, LEF and extracted netlist of the cells it touches.
+     - The signoff faults check at every landing. Not built yet, listed as pending. Comes with the three faults of the SABL_AND2 and CRSABL_AND2 part.
+   * - R4
+     - high
+     - Rising-edge kit flip-flops in the shift-register chain would capture the precharge value (Y = Y_N = 0), and their outputs would change during evaluation and break monotonic inputs. Static timing passes this because it does not see values.
+     - The flip-flops capture on the falling clock edge and the gates evaluate on a delayed copy of that clock. Each gate input comes from a kit latch, transparent while the gate clock is low, ANDed with the gate clock.
+     - One-stage chain bench with the kit flip-flop model, printing captured = expected at tt, ss_hot and ff_cold. Not built yet, listed as pending. Comes with the test structures part.
+   * - R5
+     - high
+     - Metal2 VDDH stripes every 19.2 um across the core would shadow kit Metal1 pins, because a Via1 cannot land within 0.61 um of a stripe. sg13g2_dfrbpq_1 then loses a pin at one position in five, and a block with eight flip-flops routes only about 17% of the time.
+     - Block-level VDDH runs on Metal4 stripes at a 19.2 um pitch. Metal2 is drawn only inside VDDH cells, and a Via2 and Via3 stack lands on the Metal2 strap of each such cell.
+     - The routed block passes signoff routed, DRC and LVS. Not built yet, listed as pending. Comes with the routed block part.
+   * - R6
+     - high
+     - About 2,000 ngspice runs per corner at about 1.4 s each take 12 minutes on 8 cores but about 48 minutes on 2 cores. With sign-off added, CI would run about 90 minutes against its 60-minute limit.
+     - The budget is kept in core-minutes. The characterisation grid is 4 by 4, one transient gives both edges, and only the slowest side state gets a full table. Every landing that changes the budget times ``.ci/run`` on the build machine and under ``taskset -c 0,1``.
+     - Covered by the CI budget, which records both times. The characterisation part refreshes it when the grid it budgets is built.
+   * - R7
+     - medium
+     - The legal expression excluded the domino spacer (A = A_N = 0 while CLK is high), so signoff re-simulated no data arc. A rail such as ``Y_N = !(A & B)`` is also wrong at the spacer.
+     - The sign-off entry declares ``legal = "!(A & A_N) & !(B & B_N)"``, which admits the spacer. Both rails are functions of all five inputs, with the AND2 form given in S5.
+     - signoff logic and arcs with every data arc simulated and none reported as not simulated. Not built yet, listed as pending. The sign-off keys come with the SABL_AND2 and CRSABL_AND2 part and the data arcs with the characterisation part.
+   * - R8
+     - medium
+     - LSDN_X1 has no VDDH pin, so signoff drove A at VDD (1.08 V at ss_hot) while the characteriser drove it at 3.0 V. The thick-oxide input is about ten times weaker at 1.08 V, and no arc would agree with the Liberty within 5%.
+     - The sign-off entry declares ``levels = {A = [0, "vddh"]}`` and the characteriser drives A with the same swing.
+     - signoff arcs on LSDN_X1 at both CI corners. The sign-off half is in place, since the LSDN_X1 entry of the sign-off configuration declares the swing. The characteriser half is not built yet, is listed as pending and comes with the characterisation part.
+   * - R9
+     - medium
+     - With ss run only at 125 C and ff only at -40 C, CRSABL never ran at ss and -40 C. Its precharge levels are lowest there (about 0.61 V on the outputs and 0.15 V on the internal nodes).
+     - ss_cold is added to ``make corners``, and the charge_share and energy rows run at -40 C and 125 C at every corner.
+     - charge_share and energy rows at both temperatures in CI. Not built yet, listed as pending. charge_share comes with the SABL_AND2 and CRSABL_AND2 part and energy with the energy masking study part.
+   * - R10
+     - medium
+     - The PMOS-to-NMOS current ratio per unit width that LSUP must overcome is 6.5 at ss but 7.5 at sf, both at 125 C (one ngspice operating point each). A cell sized for the CI corners fails at sf, which only ``make corners`` runs.
+     - LSUP_X1 and LSUP_X4 are sized at sf and 125 C with margin. The schematic study records the margin and the sf corner of ``make corners`` confirms it.
+     - The schematic study in the specification and the ls_switch rows of ``make corners``. Not built yet, listed as pending. Comes with the LSUP_X1 part, and with the LSUP_X4 part for the wider cell.
+   * - R11
+     - medium
+     - A delay ratio limit of 1.70 was carried over from the paper's 1.8 V process. At 1.08 V and 125 C, CRSABL evaluates with its latch NMOS gates near 0.63 V and about 0.11 of SABL's drive, so the row could never pass.
+     - A schematic study fixes the delay ratio limit for each corner before layout, and the limit is not raised afterwards.
+     - The schematic study table in the specification and the delay_ratio row. Not built yet, listed as pending. Comes with the SABL_AND2 and CRSABL_AND2 part.
+   * - R12
+     - medium
+     - The energy_ratio limit counted the 10 fF load (14.4 fJ at tt), which charge recycling cannot save. With a gate energy near 14 fJ, a correct CRSABL gate would still land near 0.89.
+     - energy_ratio uses the gate's own energy from separate sources less C_L VDD^2, as E_tot in Charge Recycling Sense Amplifier Based Logic (Tiri, Verbauwhede), section 2.4. NED and NSD stay on the total energy from the supply.
+     - The energy bench post-script, compared once with a hand calculation of C_L VDD^2. Not built yet, listed as pending. Comes with the energy masking study part.
+   * - R13
+     - medium
+     - LSUP_X4 was characterised only up to 400 fF but was meant to drive a pad of 12 to 15 pF. At ss and 125 C a 16 um output PMOS needs about 16 ns there, so a 5 ns limit cannot hold and the tables would be extrapolated.
+     - Readouts leave through the kit output pads. One LSUP_X4 drives an sg13g2_IOPadAnalog as its own test structure, its load index reaches 15 pF, and the schematic study sets its time limit.
+     - ls_switch at 15 pF and the Liberty table range. Not built yet, listed as pending. Comes with the LSUP_X4 part, and the readout pads with the die part.
+   * - R14
+     - low
+     - The array clock had a kit IOPadIn path in parallel with its LSDN_X1 path, which puts two drivers on one net.
+     - A kit sg13g2_mux2_1 under a static control selects one path. Following S3, that control enters through an sg13g2_IOPadIn.
+     - Die LVS and the die bench. Not built yet, listed as pending. Comes with the die part.
+   * - S1
+     - high
+     - In CRSABL_AND2 at ss and -40 C, A can rise while B and B_N are still 0. W then takes charge from the node behind Y and Y can pulse high before the latch recovers, and the bench prints 1 although the pulse would already have evaluated the next domino gate.
+     - Holds for the plan. charge_share prints 1 only if, for every gap, the output that should stay low stays below the specification's low-level limit from CLK rise to CLK fall and the other output rises once.
+     - charge_share bench. Not built yet, listed as pending. Comes with the SABL_AND2 and CRSABL_AND2 part.
+   * - S2
+     - high
+     - Only the two AND2 gates had a charge-sharing row. In a fully connected XOR2, A arriving first joins a discharged node to each side and both output nodes lose charge, which the AND2 result does not bound. The restorer of CRSABL_AND2_EN was not tested either.
+     - Holds for the plan. charge_share runs on all five differential gates, with every internal DPDN node discharged first and with either input pair arriving first.
+     - charge_share rows for each differential gate. Not built yet, listed as pending. The AND2 rows come with the SABL_AND2 and CRSABL_AND2 part, the XOR2 rows with the XOR2 part and the enable row with the CRSABL_AND2_EN part.
+   * - S3
+     - high
+     - The clock select, ISO and the other array controls enter through sg13g2_IOPadAnalog and LSDN_X1. A level shifter stuck in silicon could then leave both arrays without a clock or clamp every array output.
+     - Holds for the plan. The clock select, ISO and every other control the arrays need come in through sg13g2_IOPadIn, and LSDN_X1 is placed only on the paths that test it.
+     - Die LVS and the die bench. Not built yet, listed as pending. Comes with the die part.
+   * - S4
+     - high
+     - The arrays have no defined data inputs. Either only one of the 16 input transitions can be measured or the applied inputs break monotonicity during evaluation.
+     - Holds for the plan. The input pairs of each array come from scan-loaded flip-flops through the latch-and-AND stage of the chain, run on the array clock.
+     - A die-level bench that applies all 16 transitions to each array. Not built yet, listed as pending. Comes with the test structures and die parts.
+   * - S5
+     - medium
+     - The AND2 rail ``Y_N = CLK & (A_N | B_N)`` disagrees with the fully connected DPDN while B is at the spacer. With A_N = 1 and B = B_N = 0 there is no path to Z, so Y_N stays 0.
+     - Holds for the plan. The fully connected network is kept, and the cell table, Liberty, Verilog and sign-off configuration state ``Y_N = CLK & (B_N | A_N & B)``. The XOR2 gates state each rail from their own network in the same way.
+     - signoff logic with the spacer legal. Not built yet, listed as pending. Comes with the SABL_AND2 and CRSABL_AND2 part, the Liberty with the characterisation part and the XOR2 functions with the XOR2 part.
+   * - S6
+     - medium
+     - EN of CRSABL_AND2_EN has no function and no timing, so neither signoff nor the characteriser can judge the cell.
+     - Holds for the plan. EN = 0 forces Y and Y_N low, and EN must be low throughout precharge. Its rise is timed after the CLK rise, and EN enters the functions, the sign-off keys and the benches.
+     - signoff logic and arcs, and the charge_share row of CRSABL_AND2_EN. Not built yet, listed as pending. Comes with the CRSABL_AND2_EN part.

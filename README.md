@@ -1,0 +1,58 @@
+# Efras
+
+Efras is a cell library for IHP SG13G2 and the test die built from it. It lets you measure sense-amplifier-based logic (SABL) and its charge-recycling variant (CRSABL) in silicon from -40 C to 125 C. The logic runs on 1.2 V thin-oxide devices, and level shifters and isolation cells carry every signal between it and the 3.3 V pads.
+
+Every cell is double height (7.56 um, two CoreSite rows of sg13g2_stdcell) with VSS on both outer Metal1 rails and VDD on the middle one, so it abuts kit cells in an even row. Every layout is generated: Python writes a Magic Tcl script per cell, and Magic writes the GDS and the LEF from it. Rule values are read from the kit's rule file and the rail width from the kit's LEF, never typed into the source.
+
+## Cells
+
+| Cell | Function | Supplies | State |
+|---|---|---|---|
+| ISOLO_X1 | X = A & !ISO, no DC current from a floating A while ISO is high | VDD, VSS | layout, schematic, LEF, functional Verilog |
+| LSDN_X1 | X = A, 3.3 V input, 1.2 V output | VDD, VSS | layout, schematic, LEF, functional Verilog |
+
+The other cells of the design (LSUP_X1, LSUP_X4, the SABL and CRSABL gates, TAP and fill) are not built yet. Each stands in `signoff/pending` with its reason.
+
+| Pin | ISOLO_X1 | LSDN_X1 |
+|---|---|---|
+| A | input, 1.2 V | input, swings 0 to VDDH (3.3 V) |
+| ISO | input, clamps X low while high | |
+| X | output | output |
+| VDD, VSS | rails | rails |
+
+## Using the library
+
+You place the cells with OpenROAD on the kit's CoreSite rows. Make the floorplan with `initialize_floorplan -site CoreSite -additional_sites DoubleHeightSite` (in ORFS, `ADDITIONAL_SITES = DoubleHeightSite`) and read `lef/efras_site.lef` before the cell LEFs. A cell must sit on an even row, in orientation R0 or MX, so that both outer rails are VSS.
+
+| View | Path |
+|---|---|
+| Schematic (CDL) | `cells/NAME/NAME.cdl` |
+| Magic Tcl, generated | `cells/NAME/NAME.tcl` |
+| LEF, written by Magic | `cells/NAME/NAME.lef` |
+| Verilog, functional | `cells/NAME/NAME.v` |
+| GDS | `build/cells/NAME.gds`, built and never committed |
+
+## Building and signing off
+
+You need the kit at `$PDK_ROOT/ihp-sg13g2`, Magic, ngspice and KLayout on your PATH, and `signoff`, the sign-off tool that this project needs and does not contain. Two commands set up and run everything:
+
+```
+make        # build every cell through Magic and run the whole sign-off
+make test   # what CI runs: the above, then pytest, then the open items
+```
+
+The first run makes a Python environment in `build/venv` with the packages the project imports (klayout from PyPI and pytest). `make views` rewrites the committed Tcl and LEF after you change a generator, and `make extract` writes the extracted netlists to `build/extracted/`.
+
+Sign-off is `signoff run signoff/efras.toml`. Only `SIGNOFF PASS` on its last line means the library is signed off. `SIGNOFF OPEN` means everything that failed stands in `signoff/pending`, which CI prints after every run.
+
+## Repository
+
+| Path | Content |
+|---|---|
+| `src/efras/` | kit readers, layout generators, Magic runner |
+| `cells/NAME/` | committed views of each cell |
+| `lef/` | the DoubleHeightSite LEF |
+| `benches/` | ngspice benches of the specification |
+| `signoff/` | sign-off configuration and the pending list |
+| `tests/` | pytest, with `cases/` written here, `fixtures/` taken from elsewhere and `faults/` patches |
+| `doc/` | design review table and CI budget |
