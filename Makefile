@@ -9,6 +9,7 @@ JOBS ?= $(shell nproc)
 CELLS := $(notdir $(wildcard cells/*))
 
 export PYTHONPATH := $(CURDIR)/src
+export TIMEFORMAT := step time: %R s wall, %U s user, %S s system
 
 .PHONY: all test cells views extract signoff pytest pending clean
 
@@ -18,14 +19,12 @@ test: signoff pytest pending
 
 # Python environment with the packages the project imports
 $(PYTHON): pyproject.toml
-	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet -e '.[test]'
+	time { python3 -m venv $(VENV) && $(PYTHON) -m pip install --quiet --upgrade pip && $(PYTHON) -m pip install --quiet -e '.[test]'; }
 	touch $@
 
 # Magic Tcl into build/tcl, then GDS and LEF into build/cells
 cells: $(PYTHON)
-	$(PYTHON) -m efras.layout --out build/tcl --build build/cells --jobs $(JOBS)
+	time $(PYTHON) -m efras.layout --out build/tcl --build build/cells --jobs $(JOBS)
 
 # Refresh the committed Tcl and LEF after a generator change
 views: cells
@@ -37,10 +36,10 @@ extract: cells
 
 signoff: cells
 	@mkdir -p build
-	signoff run $(CONFIG) | tee build/signoff.txt
+	time signoff run $(CONFIG) | tee build/signoff.txt
 
 pytest: $(PYTHON)
-	$(PYTHON) -m pytest -q tests
+	time $(PYTHON) -m pytest -q tests
 
 pending:
 	@echo "Open items (signoff/pending):"
