@@ -76,8 +76,8 @@ box 0.685um 7.01um 0.845um 7.56um; paint metal1
 box 1.735um 7.01um 1.895um 7.56um; paint metal1
 box 0.175um 3.23um 0.335um 3.78um; paint metal1
 box 0.685um 3.78um 0.845um 4.33um; paint metal1
-box 0.685um 0.83um 0.845um 1.22um; paint metal1
-box 1.195um 1.06um 1.355um 2.63um; paint metal1
+box 0.685um 0.88um 0.845um 1.22um; paint metal1
+box 1.195um 1.06um 1.355um 2.58um; paint metal1
 box 1.41um 0.99um 1.71um 1.29um; paint poly
 box 1.48um 1.06um 1.64um 1.22um; paint pc
 box 1.43um 1.06um 1.69um 1.22um; paint metal1
@@ -88,7 +88,7 @@ box 0.175um 1.81um 0.335um 1.97um; paint pc
 box 0.175um 1.76um 0.335um 2.02um; paint metal1
 box 0.255um 1.74um 0.575um 2.04um; paint poly
 box 0.175um 1.06um 0.335um 2.4um; paint metal1
-box 1.21um 6.02um 1.37um 6.41um; paint metal1
+box 1.21um 6.02um 1.37um 6.36um; paint metal1
 box 1.21um 6.02um 1.895um 6.18um; paint metal1
 box 1.735um 5.36um 1.895um 6.18um; paint metal1
 box 0.615um 5.71um 0.915um 6.01um; paint poly

@@ -28,6 +28,8 @@ class Strip:
     x1: float
     gates: list
     contacts: list = field(default_factory=list)
+    metal_y0: float = 0.0
+    metal_y1: float = 0.0
 
 
 class Half:
@@ -64,7 +66,6 @@ class Cell:
         self.bottom = Half(self, top=False)
         self.top = Half(self, top=True)
 
-    # Grid
     def snap(self, value):
         return round(round(value / self.grid) * self.grid, 4)
 
@@ -86,7 +87,6 @@ class Cell:
     def pin(self, name, layer, box, direction, use="signal", abutment=False):
         self.pins.append(Pin(name, layer, tuple(self.snap(v) for v in box), direction, use, abutment))
 
-    # Derived dimensions
     @property
     def tap_half_height(self):
         return self.r("Cnt.a") / 2 + self.r("Cnt.c")
@@ -104,19 +104,19 @@ class Cell:
         """Least distance from the cell edge for a shape whose own spacing rule is 'rule'."""
         return self.snap_up(self.r(rule) / 2)
 
-    # Frame
     def frame(self, crossings=()):
         """Rails, taps and NWell band; 'crossings' are x spans where poly passes under the VDD rail."""
         width, row, height = self.width, self.row, self.height
         rail = self.rail_half_width
         tap = self.tap_half_height
 
+        # Draw rails and substrate taps
         for y in (0.0, height):
             self.paint("metal1", 0, y - rail, width, y + rail)
             self.paint("psd", 0, y - tap, width, y + tap)
         self.paint("metal1", 0, row - rail, width, row + rail)
 
-        # Break the NWell tap where poly crosses the VDD rail
+        # Break the well tap where poly crosses the VDD rail
         keepout = sorted((x0 - self.r("Gat.d"), x1 + self.r("Gat.d")) for x0, x1 in crossings)
         pieces, start = [], 0.0
         for x0, x1 in keepout:
@@ -132,9 +132,10 @@ class Cell:
         self.tap_contacts("nsc", row, [p for p in pieces if p[1] - p[0] >= least_length])
 
         well = self.kit.well
+        # Continue the kit's NWell band
         self.paint("nwell", -well.side_overhang, well.bottom, width + well.side_overhang, height - well.bottom)
 
-        # Full-width pSD bands over the PMOS rows, so abutted cells merge them without notches
+        # Span the PMOS rows with pSD bands, so abutted cells merge them without notches
         overhang = max(0.0, self.r("pSD.c") - self.diffusion_clearance)
         band_low = well.bottom + self.r("NW.c") - self.r("pSD.i")
         band_high = row - tap - self.r("pSD.d1")
@@ -152,7 +153,6 @@ class Cell:
                 if x0 + self.r("Cnt.c") <= x - half and x + half <= x1 - self.r("Cnt.c"):
                     self.paint(layer, x - half, y - half, x + half, y + half)
 
-    # Devices
     def strip(self, half, kind, y0, y1, gates, contacts):
         """Transistors on one diffusion from y0 to y1 (local to the half).
 
@@ -188,7 +188,8 @@ class Cell:
                 continue
             half.paint(DIFFUSION_CONTACT[kind], centre - cut / 2, y0 + enclosure, centre + cut / 2, y1 - enclosure)
             half.paint("metal1", centre - cut / 2, y0 + enclosure - metal_end, centre + cut / 2, y1 - enclosure + metal_end)
-        return Strip(kind, y0, y1, x0, x1, list(gates), centres)
+        return Strip(kind, y0, y1, x0, x1, list(gates), centres,
+                     y0 + enclosure - metal_end, y1 - enclosure + metal_end)
 
     def poly_contact(self, half, x, y, horizontal=True):
         """Poly contact centred at (x, y); returns the Metal1 pad box (local to the half)."""

@@ -16,23 +16,23 @@ def build(kit):
     rows = Rows(cell)
     r = cell.r
     cut, to_gate, enclosure = r("Cnt.a"), r("Cnt.f"), r("Cnt.c")
-    metal_end, metal_space = r("M1.c1"), r("M1.b")
+    metal_space = r("M1.b")
     poly_half = cut / 2 + r("Cnt.d")
     input_length, output_length = r(INPUT_LENGTH), r(OUTPUT_LENGTH)
 
-    # Gate columns
+    # Place gate columns
     gate_a = rows.hv_clearance + enclosure + cut + to_gate
     input_end = gate_a + input_length + to_gate + cut + enclosure
     gate_n = cell.snap_up(input_end + r("Gat.d"))
 
-    # Input inverter, bottom row: N = !A
+    # Draw the input inverter in the bottom row: N = !A
     bottom = cell.bottom
     input_n = cell.strip(bottom, "hvn", rows.hvn_low, rows.hvn_low + INPUT_N,
                          [(gate_a, input_length)], [True, True])
     input_p = cell.strip(bottom, "hvp", rows.hvp_high - INPUT_P, rows.hvp_high,
                          [(gate_a, input_length)], [True, True])
 
-    # Output inverter, top row: X = !N
+    # Draw the output inverter in the top row: X = !N
     top = cell.top
     output_n = cell.strip(top, "n", rows.n_low, rows.n_low + OUTPUT_N,
                           [(gate_n, output_length)], [True, True])
@@ -41,7 +41,7 @@ def build(kit):
 
     cell.frame(crossings=[(gate_n, gate_n + output_length)])
 
-    # Supplies
+    # Tie sources to the rails
     for strip, half in ((input_n, bottom), (output_n, top)):
         centre = strip.contacts[0]
         half.paint("metal1", centre - cut / 2, 0, centre + cut / 2, strip.y0 + enclosure)
@@ -49,11 +49,11 @@ def build(kit):
         centre = strip.contacts[0]
         half.paint("metal1", centre - cut / 2, strip.y1 - enclosure, centre + cut / 2, cell.row)
 
-    # Gate joins
+    # Join gates between strips
     bottom.paint("poly", gate_a, input_n.y1, gate_a + input_length, input_p.y0)
     top.paint("poly", gate_n, output_n.y1, gate_n + output_length, output_p.y0)
 
-    # N: input inverter drain, over to the poly that crosses the VDD rail to the output inverter
+    # Route N to the poly that crosses the VDD rail to the output inverter
     n_x = input_n.contacts[1]
     bottom.paint("metal1", n_x - cut / 2, input_n.y1 - enclosure, n_x + cut / 2, input_p.y0 + enclosure)
     n_y = cell.snap((input_n.y1 + input_p.y0) / 2)
@@ -62,19 +62,18 @@ def build(kit):
     bottom.paint("metal1", n_x - cut / 2, n_y - cut / 2, pad[2], n_y + cut / 2)
     cell.paint("poly", gate_n, bottom.y(n_y - poly_half), gate_n + output_length, top.y(output_p.y1))
 
-    # A input
+    # Contact the A input
     a_x = input_n.contacts[0]
     a_y = cell.snap((input_n.y1 + input_p.y0) / 2)
     cell.poly_contact(bottom, a_x, a_y, horizontal=False)
     bottom.paint("poly", a_x, a_y - poly_half, gate_a + input_length, a_y + poly_half)
-    a_box = (a_x - cut / 2, input_n.y1 - enclosure + metal_end + metal_space,
-             a_x + cut / 2, input_p.y0 + enclosure - metal_end - metal_space)
+    a_box = (a_x - cut / 2, input_n.metal_y1 + metal_space, a_x + cut / 2, input_p.metal_y0 - metal_space)
     bottom.paint("metal1", *a_box)
     cell.pin("A", "metal1", bottom.box(*a_box), "input")
 
-    # X output
+    # Join the X drains
     x_x = output_n.contacts[1]
-    x_box = (x_x - cut / 2, output_n.y0 + enclosure - metal_end, x_x + cut / 2, output_p.y1 - enclosure + metal_end)
+    x_box = (x_x - cut / 2, output_n.metal_y0, x_x + cut / 2, output_p.metal_y1)
     top.paint("metal1", *x_box)
     cell.pin("X", "metal1", top.box(*x_box), "output")
     return cell
