@@ -4,10 +4,10 @@
 
 | Step | 8 cores, wall | 2 cores, wall | CPU (user) | Budget |
 |---|---|---|---|---|
-| Python environment (venv, klayout, pytest from PyPI) | 14.6 s | 14.7 s | 12.5 s | 3 min wall |
-| Cells through Magic (2 cells) | 0.7 s | 0.8 s | 0.8 s | 4 core-min for 11 cells |
-| `signoff run`, whole | 12.3 s | 26.1 s | 48.7 s | measured here, then held |
-| pytest (73 tests) | 1.2 s | 1.2 s | 1.1 s | 2 core-min |
-| Whole `.ci/run` | 29 s | 43 s | | 60 min |
+| Python environment (venv, klayout, pytest from PyPI) | 16.4 s | 16.9 s | 13.7 s | 3 min wall |
+| Cells through Magic (2 cells) | 0.9 s | 0.9 s | 1.1 s | 4 core-min for 11 cells |
+| `signoff run`, whole | 15.9 s | 32.5 s | 60.3 s | measured here, then held |
+| pytest (73 tests) | 1.6 s | 1.6 s | 1.4 s | 2 core-min |
+| Whole `.ci/run` | 35 s | 52 s | | 60 min |
 
 Characterisation and the routed block are not built yet, so their budget lines (35 and 10 core-minutes) have no time here. The part that adds them times `.ci/run` again in both ways and updates this table.
