@@ -191,6 +191,25 @@ class Cell:
         return Strip(kind, y0, y1, x0, x1, list(gates), centres,
                      y0 + enclosure - metal_end, y1 - enclosure + metal_end)
 
+    def tie_to_rail(self, half, strip, centre):
+        """Run a source contact's Metal1 to its rail: VSS below an NMOS strip, VDD above a PMOS strip."""
+        cut, enclosure = self.r("Cnt.a"), self.r("Cnt.c")
+        if strip.kind in ("n", "hvn"):
+            half.paint("metal1", centre - cut / 2, 0, centre + cut / 2, strip.y0 + enclosure)
+        else:
+            half.paint("metal1", centre - cut / 2, strip.y1 - enclosure, centre + cut / 2, self.row)
+
+    def gate_input(self, half, name, x, y, gate_right, low, high):
+        """Input pin: a poly contact at (x, y) bridged right to a gate ending at gate_right, under a vertical
+        Metal1 pin from low to high (local to the half)."""
+        cut = self.r("Cnt.a") / 2
+        poly = cut + self.r("Cnt.d")
+        self.poly_contact(half, x, y, horizontal=False)
+        half.paint("poly", x, y - poly, gate_right, y + poly)
+        box = (x - cut, low, x + cut, high)
+        half.paint("metal1", *box)
+        self.pin(name, "metal1", half.box(*box), "input")
+
     def poly_contact(self, half, x, y, horizontal=True):
         """Poly contact centred at (x, y); returns the Metal1 pad box (local to the half)."""
         cut = self.r("Cnt.a") / 2

@@ -51,13 +51,11 @@ def build(kit):
     cell.paint("poly", gate_iso, first_p.y1, gate_iso + length, top.y(output_p.y1))
 
     # Tie sources to the rails
-    rail = cell.rail_half_width
     for strip, half in ((first_n, bottom), (output_n, top)):
-        for centre in (strip.contacts[0], strip.contacts[-1]):
-            half.paint("metal1", centre - cut / 2, 0, centre + cut / 2, strip.y0 + r("Cnt.c"))
+        cell.tie_to_rail(half, strip, strip.contacts[0])
+        cell.tie_to_rail(half, strip, strip.contacts[-1])
     for strip, half in ((first_p, bottom), (output_p, top)):
-        centre = strip.contacts[0]
-        half.paint("metal1", centre - cut / 2, strip.y1 - r("Cnt.c"), centre + cut / 2, cell.row)
+        cell.tie_to_rail(half, strip, strip.contacts[0])
 
     # Route AN to the poly that gates the output NOR
     jog_low = first_n.metal_y1 + metal_space
@@ -71,14 +69,8 @@ def build(kit):
     cell.paint("poly", gate_an, bottom.y((jog_low + jog_high) / 2), gate_an + length, top.y(output_p.y1))
 
     # Contact the A input
-    a_x = first_n.contacts[0]
-    a_y = cell.snap((jog_high + first_p.y0) / 2)
-    cell.poly_contact(bottom, a_x, a_y, horizontal=False)
-    poly_half = cut / 2 + r("Cnt.d")
-    bottom.paint("poly", a_x, a_y - poly_half, gate_a + length, a_y + poly_half)
-    a_box = (a_x - cut / 2, first_n.metal_y1 + metal_space, a_x + cut / 2, first_p.metal_y0 - metal_space)
-    bottom.paint("metal1", *a_box)
-    cell.pin("A", "metal1", bottom.box(*a_box), "input")
+    cell.gate_input(bottom, "A", first_n.contacts[0], cell.snap((jog_high + first_p.y0) / 2), gate_a + length,
+                    first_n.metal_y1 + metal_space, first_p.metal_y0 - metal_space)
 
     # Route X from the NMOS drain to the PMOS drain
     x_n, x_p = output_n.contacts[1], output_p.contacts[-1]
@@ -89,13 +81,8 @@ def build(kit):
     cell.pin("X", "metal1", top.box(x_p - cut / 2, x_low, x_p + cut / 2, output_p.metal_y1), "output")
 
     # Contact the ISO input in the top row
-    iso_x = output_n.contacts[0]
     iso_low = output_n.metal_y1 + metal_space
     iso_high = output_p.metal_y0 - metal_space
-    iso_y = cell.snap((iso_low + iso_high) / 2)
-    cell.poly_contact(top, iso_x, iso_y, horizontal=False)
-    top.paint("poly", iso_x, iso_y - poly_half, gate_iso + length, iso_y + poly_half)
-    iso_box = (iso_x - cut / 2, iso_low, iso_x + cut / 2, iso_high)
-    top.paint("metal1", *iso_box)
-    cell.pin("ISO", "metal1", top.box(*iso_box), "input")
+    cell.gate_input(top, "ISO", output_n.contacts[0], cell.snap((iso_low + iso_high) / 2), gate_iso + length,
+                    iso_low, iso_high)
     return cell

@@ -42,12 +42,8 @@ def build(kit):
     cell.frame(crossings=[(gate_n, gate_n + output_length)])
 
     # Tie sources to the rails
-    for strip, half in ((input_n, bottom), (output_n, top)):
-        centre = strip.contacts[0]
-        half.paint("metal1", centre - cut / 2, 0, centre + cut / 2, strip.y0 + enclosure)
-    for strip, half in ((input_p, bottom), (output_p, top)):
-        centre = strip.contacts[0]
-        half.paint("metal1", centre - cut / 2, strip.y1 - enclosure, centre + cut / 2, cell.row)
+    for strip, half in ((input_n, bottom), (output_n, top), (input_p, bottom), (output_p, top)):
+        cell.tie_to_rail(half, strip, strip.contacts[0])
 
     # Join gates between strips
     bottom.paint("poly", gate_a, input_n.y1, gate_a + input_length, input_p.y0)
@@ -63,13 +59,8 @@ def build(kit):
     cell.paint("poly", gate_n, bottom.y(n_y - poly_half), gate_n + output_length, top.y(output_p.y1))
 
     # Contact the A input
-    a_x = input_n.contacts[0]
-    a_y = cell.snap((input_n.y1 + input_p.y0) / 2)
-    cell.poly_contact(bottom, a_x, a_y, horizontal=False)
-    bottom.paint("poly", a_x, a_y - poly_half, gate_a + input_length, a_y + poly_half)
-    a_box = (a_x - cut / 2, input_n.metal_y1 + metal_space, a_x + cut / 2, input_p.metal_y0 - metal_space)
-    bottom.paint("metal1", *a_box)
-    cell.pin("A", "metal1", bottom.box(*a_box), "input")
+    cell.gate_input(bottom, "A", input_n.contacts[0], n_y, gate_a + input_length,
+                    input_n.metal_y1 + metal_space, input_p.metal_y0 - metal_space)
 
     # Join the X drains
     x_x = output_n.contacts[1]
