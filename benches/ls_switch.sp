@@ -18,9 +18,8 @@ cload x 0 10f
 .meas tran LSDN_X1_rise_s trig v(a) val={vddh/2} rise=1 targ v(x) val={0.9*vdd} rise=1
 .meas tran LSDN_X1_fall_s trig v(a) val={vddh/2} fall=1 targ v(x) val={0.1*vdd} fall=1
 
-* convert to ns and judge
+* convert to ns
 .meas tran LSDN_X1_rise_ns param='LSDN_X1_rise_s*1e9'
 .meas tran LSDN_X1_fall_ns param='LSDN_X1_fall_s*1e9'
-.meas tran LSDN_X1_ok param='LSDN_X1_rise_ns < 5 && LSDN_X1_fall_ns < 5'
 
 .end

@@ -61,7 +61,7 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - medium
      - The PMOS-to-NMOS current ratio per unit width that LSUP must overcome is 6.5 at ss but 7.5 at sf, both at 125 C (one ngspice operating point each). A cell sized for the CI corners fails at sf, which only ``make corners`` runs.
      - LSUP_X1 and LSUP_X4 are sized at sf and 125 C with margin. The schematic study records the margin and the sf corner of ``make corners`` confirms it.
-     - The schematic study in the specification and the ls_switch rows of ``make corners``. Not built yet, listed as pending. Comes with the LSUP_X1 part, and with the LSUP_X4 part for the wider cell.
+     - The schematic study in the specification and the LSUP_X1_rise, LSUP_X1_fall and LSUP_X4_switch rows of ``make corners``. Not built yet, listed as pending. Comes with the LSUP_X1 part, and with the LSUP_X4 part for the wider cell.
    * - R11
      - medium
      - A delay ratio limit of 1.70 was carried over from the paper's 1.8 V process. At 1.08 V and 125 C, CRSABL evaluates with its latch NMOS gates near 0.63 V and about 0.11 of SABL's drive, so the row could never pass.
@@ -76,7 +76,7 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - medium
      - LSUP_X4 was characterised only up to 400 fF but was meant to drive a pad of 12 to 15 pF. At ss and 125 C a 16 um output PMOS needs about 16 ns there, so a 5 ns limit cannot hold and the tables would be extrapolated.
      - Readouts leave through the kit output pads. One LSUP_X4 drives an sg13g2_IOPadAnalog as its own test structure, its load index reaches 15 pF, and the schematic study sets its time limit.
-     - ls_switch at 15 pF and the Liberty table range. Not built yet, listed as pending. Comes with the LSUP_X4 part, and the readout pads with the die part.
+     - The LSUP_X4_switch row of ls_switch at 15 pF and the Liberty table range. Not built yet, listed as pending. Comes with the LSUP_X4 part, and the readout pads with the die part.
    * - R14
      - low
      - The array clock had a kit IOPadIn path in parallel with its LSDN_X1 path, which puts two drivers on one net.

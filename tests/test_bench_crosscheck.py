@@ -1,0 +1,72 @@
+"""Bench figures against second simulations."""
+
+from pathlib import Path
+
+import pytest
+
+from efras.crosscheck import agree, bench_value, conditions, figure, read_corners, read_values, run_deck
+from efras.kit import kit_root
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+RUN = REPOSITORY / "build/signoff/efras"
+VALUES = RUN / "spec/values.csv"
+NETLISTS = RUN / "netlists"
+LIMITS = REPOSITORY / "signoff/efras.limits.toml"
+
+# Within 5%, a factor of 2 (50%) and the LSDN_X1 edge ratio (about 5) both stand out
+TOLERANCE = 0.05
+
+# One point for each kind of figure the benches print: deck, cell, printed figure, row, point
+POINTS = [
+    ("crosscheck_iso_float.sp", "ISOLO_X1", "idd_peak_na", "ISOLO_X1_float_idd", "tt temp=125"),
+    ("crosscheck_iso_float.sp", "ISOLO_X1", "x_peak_mv", "ISOLO_X1_float_x", "tt temp=125"),
+    ("crosscheck_ls_switch.sp", "LSDN_X1", "LSDN_X1_rise_ns", "LSDN_X1_rise", "ss_hot temp=-40 vdd=1.08 vddh=3.6"),
+    ("crosscheck_ls_switch.sp", "LSDN_X1", "LSDN_X1_fall_ns", "LSDN_X1_fall", "ss_hot temp=-40 vdd=1.08 vddh=3.6"),
+    ("crosscheck_ls_leakage.sp", "LSDN_X1", "LSDN_X1_leak_low_na", "LSDN_X1_leak_low", "tt temp=125"),
+    ("crosscheck_ls_leakage.sp", "LSDN_X1", "LSDN_X1_leak_high_na", "LSDN_X1_leak_high", "tt temp=125"),
+]
+
+
+@pytest.fixture(scope="module")
+def values():
+    # A missing or garbled values file raises here, and every point fails with it
+    return read_values(VALUES)
+
+
+@pytest.fixture(scope="module")
+def second_run(tmp_path_factory):
+    """Figures of each deck at each point, simulated once."""
+    corners = read_corners(LIMITS)
+    root = kit_root()
+    done = {}
+
+    def simulate(deck, cell, where):
+        key = (deck, cell, where)
+        if key not in done:
+            folder = tmp_path_factory.mktemp(Path(deck).stem)
+            print(f"crosscheck: {deck} on {cell} at {where}")
+            done[key] = run_deck(CASES / deck, [NETLISTS / f"{cell}.spice"], conditions(where, corners), folder, root)
+        return done[key]
+
+    return simulate
+
+
+@pytest.mark.parametrize("deck, cell, name, row, where", POINTS, ids=[point[3] for point in POINTS])
+def test_bench_figure_matches_second_simulation(values, second_run, deck, cell, name, row, where):
+    bench = bench_value(values, row, where)
+    second = figure(second_run(deck, cell, where), name, deck)
+    print(f"crosscheck: {row} at {where}: bench {bench:.6g}, second {second:.6g}")
+    assert agree(bench, second, TOLERANCE), f"{row} at {where}: bench {bench:.6g}, second simulation {second:.6g}"
+
+
+def test_swapped_edges_are_caught(values, second_run):
+    # The wrong copy takes each delay on the opposite edge of A, so neither figure may agree
+    where = "ss_hot temp=-40 vdd=1.08 vddh=3.6"
+    printed = second_run("crosscheck_ls_switch_other_edge.sp", "LSDN_X1", where)
+    for name, row in (("LSDN_X1_rise_ns", "LSDN_X1_rise"), ("LSDN_X1_fall_ns", "LSDN_X1_fall")):
+        bench = bench_value(values, row, where)
+        wrong = figure(printed, name)
+        print(f"crosscheck: {row} at {where}: bench {bench:.6g}, other edge {wrong:.6g}")
+        assert not agree(bench, wrong, TOLERANCE), f"{row}: the other edge gave {wrong:.6g}, within tolerance"
+

@@ -45,6 +45,8 @@ The first run makes a Python environment in `build/venv` with the packages the p
 
 Sign-off is `signoff run signoff/efras.toml`. Only `SIGNOFF PASS` on its last line means the library is signed off. `SIGNOFF OPEN` means everything that failed stands in `signoff/pending`, which CI prints after every run.
 
+The specification's limits and the CI corners are in `signoff/efras.limits.toml`, a locked copy that `signoff/efras.toml` includes first and that you never edit. `signoff run` compares it with the locked original. pytest reads the figures that the last sign-off run left in `build/signoff/efras/`, so run it after `signoff run`, as `make test` does. Its cross-check test simulates one point of every kind of bench figure a second way and fails when the two differ by more than 5%.
+
 ## Repository
 
 | Path | Content |
