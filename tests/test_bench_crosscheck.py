@@ -14,15 +14,18 @@ VALUES = RUN / "spec/values.csv"
 NETLISTS = RUN / "netlists"
 LIMITS = REPOSITORY / "signoff/efras.limits.toml"
 
-# Within 5%, a factor of 2 (50%) and the LSDN_X1 edge ratio (about 5) both stand out
+# Within 5%, a factor of 2 (50%) and the LSDN_X1 edge ratio (about 7 at ss_hot and -40 C) both stand out
 TOLERANCE = 0.05
+
+# Level-shifter stress point of the ls_switch rows, cold end
+STRESS = "ss_hot temp=-40 vdd=1.08 vddh=3.6"
 
 # One point for each kind of figure the benches print: deck, cell, printed figure, row, point
 POINTS = [
     ("crosscheck_iso_float.sp", "ISOLO_X1", "idd_peak_na", "ISOLO_X1_float_idd", "tt temp=125"),
     ("crosscheck_iso_float.sp", "ISOLO_X1", "x_peak_mv", "ISOLO_X1_float_x", "tt temp=125"),
-    ("crosscheck_ls_switch.sp", "LSDN_X1", "LSDN_X1_rise_ns", "LSDN_X1_rise", "ss_hot temp=-40 vdd=1.08 vddh=3.6"),
-    ("crosscheck_ls_switch.sp", "LSDN_X1", "LSDN_X1_fall_ns", "LSDN_X1_fall", "ss_hot temp=-40 vdd=1.08 vddh=3.6"),
+    ("crosscheck_ls_switch.sp", "LSDN_X1", "LSDN_X1_rise_ns", "LSDN_X1_rise", STRESS),
+    ("crosscheck_ls_switch.sp", "LSDN_X1", "LSDN_X1_fall_ns", "LSDN_X1_fall", STRESS),
     ("crosscheck_ls_leakage.sp", "LSDN_X1", "LSDN_X1_leak_low_na", "LSDN_X1_leak_low", "tt temp=125"),
     ("crosscheck_ls_leakage.sp", "LSDN_X1", "LSDN_X1_leak_high_na", "LSDN_X1_leak_high", "tt temp=125"),
 ]
@@ -62,11 +65,10 @@ def test_bench_figure_matches_second_simulation(values, second_run, deck, cell, 
 
 def test_swapped_edges_are_caught(values, second_run):
     # The wrong copy takes each delay on the opposite edge of A, so neither figure may agree
-    where = "ss_hot temp=-40 vdd=1.08 vddh=3.6"
-    printed = second_run("crosscheck_ls_switch_other_edge.sp", "LSDN_X1", where)
+    printed = second_run("crosscheck_ls_switch_other_edge.sp", "LSDN_X1", STRESS)
     for name, row in (("LSDN_X1_rise_ns", "LSDN_X1_rise"), ("LSDN_X1_fall_ns", "LSDN_X1_fall")):
-        bench = bench_value(values, row, where)
+        bench = bench_value(values, row, STRESS)
         wrong = figure(printed, name)
-        print(f"crosscheck: {row} at {where}: bench {bench:.6g}, other edge {wrong:.6g}")
+        print(f"crosscheck: {row} at {STRESS}: bench {bench:.6g}, other edge {wrong:.6g}")
         assert not agree(bench, wrong, TOLERANCE), f"{row}: the other edge gave {wrong:.6g}, within tolerance"
 

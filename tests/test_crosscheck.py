@@ -59,6 +59,8 @@ def test_corners_come_from_the_limits_file(cases):
         read_corners(cases / "limits_missing.toml")
     with pytest.raises(CrossCheckError):
         read_corners(cases / "rules_garbled.json")
+    with pytest.raises(CrossCheckError, match="process"):
+        read_corners(cases / "limits_corner_without_process.toml")
 
 
 # Figures printed by a deck

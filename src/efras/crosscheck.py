@@ -64,7 +64,12 @@ def read_corners(limits_path):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CrossCheckError(f"{path} is not valid TOML: {error}") from None
-    corners = {entry["name"]: entry for entry in data.get("corner", [])}
+    corners = {}
+    for entry in data.get("corner", []):
+        missing = {"name", "process", "vdd", "temp"} - set(entry)
+        if missing:
+            raise CrossCheckError(f"a [[corner]] of {path} has no {', '.join(sorted(missing))}")
+        corners[entry["name"]] = entry
     if not corners:
         raise CrossCheckError(f"{path} has no [[corner]]")
     return corners
