@@ -32,7 +32,7 @@ views: cells
 	for cell in $(CELLS); do cp build/cells/$$cell.lef cells/$$cell/; done
 
 extract: cells
-	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS)
 
 signoff: cells
 	@mkdir -p build

@@ -62,6 +62,40 @@ def test_strip_needs_one_flag_per_node(cell, flags):
         cell.strip(cell.bottom, "n", 0.5, 1.0, gate_pair(cell, 0.5), flags)
 
 
+# Strips of unequal width
+def widths_pair(cell, gap, first, second):
+    return [(x, length, width) for (x, length), width in zip(gate_pair(cell, gap), (first, second))]
+
+
+@pytest.mark.parametrize("contacted", [True, False], ids=["contacted", "uncontacted"])
+def test_mixed_strip_rejects_gate_gap_one_step_short(cell, contacted):
+    gates = widths_pair(cell, least_gap(cell, contacted) - cell.grid, 0.3, 0.3)
+    with pytest.raises(ValueError, match="apart"):
+        cell.mixed_strip(cell.bottom, "n", 0.5, gates, [True, contacted, True])
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.42), (0.42, 0.3)], ids=["wider_last", "wider_first"])
+def test_mixed_strip_needs_contact_where_width_changes(cell, first, second):
+    gates = widths_pair(cell, least_gap(cell, False), first, second)
+    with pytest.raises(ValueError, match="widths change"):
+        cell.mixed_strip(cell.bottom, "n", 0.5, gates, [True, False, True])
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.42), (0.42, 0.3)], ids=["wider_last", "wider_first"])
+def test_mixed_strip_contacts_within_narrower_device(cell, first, second):
+    gates = widths_pair(cell, least_gap(cell, True), first, second)
+    centres, metals = cell.mixed_strip(cell.bottom, "n", 0.5, gates, [True, True, True])
+    cut = [box for name, box in cell.shapes if name == "ndc" and box[0] < centres[1] < box[2]]
+    assert len(cut) == 1
+    assert cut[0][1] == pytest.approx(0.5 + cell.r("Cnt.c"))
+    assert cut[0][3] == pytest.approx(0.5 + min(first, second) - cell.r("Cnt.c"))
+
+
+def test_mixed_strip_needs_one_flag_per_node(cell):
+    with pytest.raises(ValueError, match="need 3 contact flags"):
+        cell.mixed_strip(cell.bottom, "n", 0.5, widths_pair(cell, 0.5, 0.3, 0.3), [True, True])
+
+
 # Painting
 @pytest.mark.parametrize("box", [(1.0, 1.0, 1.0, 2.0), (1.0, 2.0, 2.0, 2.0), (2.0, 1.0, 1.0, 2.0),
                                  (1.0, 2.0, 2.0, 1.0), (1.0, 1.0, 1.002, 2.0)],

@@ -53,6 +53,12 @@ def emit_tcl(cell, command):
         if pin.abutment:
             lines.append("port shape abutment")
 
+    if cell.labels:
+        lines += ["", "# Internal nets"]
+        for name, layer, (x0, y0, x1, y1) in cell.labels:
+            lines.append(f"box {x0}um {y0}um {x1}um {y1}um")
+            lines.append(f"label {name} c {layer}")
+
     if cell.psd_band:
         lines += [
             "",

@@ -62,6 +62,7 @@ class Cell:
         self.height = self.snap(2 * self.row)
         self.shapes = []
         self.pins = []
+        self.labels = []
         self.psd_band = None
         self.bottom = Half(self, top=False)
         self.top = Half(self, top=True)
@@ -86,6 +87,10 @@ class Cell:
 
     def pin(self, name, layer, box, direction, use="signal", abutment=False):
         self.pins.append(Pin(name, layer, tuple(self.snap(v) for v in box), direction, use, abutment))
+
+    def label(self, name, layer, box):
+        """Name a net inside the cell without making it a port."""
+        self.labels.append((name, layer, tuple(self.snap(v) for v in box)))
 
     @property
     def tap_half_height(self):
@@ -190,6 +195,65 @@ class Cell:
             half.paint("metal1", centre - cut / 2, y0 + enclosure - metal_end, centre + cut / 2, y1 - enclosure + metal_end)
         return Strip(kind, y0, y1, x0, x1, list(gates), centres,
                      y0 + enclosure - metal_end, y1 - enclosure + metal_end)
+
+    def mixed_strip(self, half, kind, edge, gates, contacts, high=False):
+        """Transistors of unequal width on one diffusion, aligned on 'edge' (their top edge if 'high').
+
+        gates: (x_left, length, width) in order; contacts: one flag per node, and every node between two
+        widths must be contacted. Returns the contact centres and each contact's Metal1 span (local y).
+        """
+        if len(contacts) != len(gates) + 1:
+            raise ValueError(f"{self.name}: {len(gates)} gates need {len(gates) + 1} contact flags")
+        cut, enclosure, to_gate = self.r("Cnt.a"), self.r("Cnt.c"), self.r("Cnt.f")
+        overhang, endcap, metal_end = self.r("Act.c"), self.r("Gat.c"), self.r("M1.c1")
+
+        def span(width):
+            return (edge - width, edge) if high else (edge, edge + width)
+
+        # Place node centres
+        centres = [gates[0][0] - to_gate - cut / 2 if contacts[0] else None]
+        for (left, length, width), (right, _, other), flag in zip(gates, gates[1:], contacts[1:-1]):
+            gap = right - (left + length)
+            need = 2 * to_gate + cut if flag else self.r("Gat.b")
+            if gap < need - 1e-6:
+                raise ValueError(f"{self.name}: gates at {left} and {right} are {gap:.3f} apart, {need:.3f} needed")
+            if not flag and abs(width - other) > 1e-6:
+                raise ValueError(f"{self.name}: widths change at an uncontacted node after {left}")
+            centres.append((left + length + right) / 2 if flag else None)
+        last = gates[-1][0] + gates[-1][1]
+        centres.append(last + to_gate + cut / 2 if contacts[-1] else None)
+
+        # Draw each transistor's diffusion; a wider one stops at the far edge of a shared contact
+        for index, (left, length, width) in enumerate(gates):
+            before, after = centres[index], centres[index + 1]
+            if before is None:
+                x0 = left - overhang if index == 0 else (gates[index - 1][0] + gates[index - 1][1])
+            elif index > 0 and width > gates[index - 1][2] + 1e-6:
+                x0 = before - cut / 2
+            else:
+                x0 = before - cut / 2 - enclosure
+            if after is None:
+                x1 = left + length + overhang if index == len(gates) - 1 else gates[index + 1][0]
+            elif index < len(gates) - 1 and width > gates[index + 1][2] + 1e-6:
+                x1 = after + cut / 2
+            else:
+                x1 = after + cut / 2 + enclosure
+            y0, y1 = span(width)
+            half.paint(DIFFUSION[kind], x0, y0, x1, y1)
+            half.paint("poly", left, y0 - endcap, left + length, y1 + endcap)
+
+        # Contact each node within the narrower of its neighbours
+        metals = []
+        for index, centre in enumerate(centres):
+            if centre is None:
+                metals.append(None)
+                continue
+            widths = [gates[i][2] for i in (index - 1, index) if 0 <= i < len(gates)]
+            y0, y1 = span(min(widths))
+            half.paint(DIFFUSION_CONTACT[kind], centre - cut / 2, y0 + enclosure, centre + cut / 2, y1 - enclosure)
+            half.paint("metal1", centre - cut / 2, y0 + enclosure - metal_end, centre + cut / 2, y1 - enclosure + metal_end)
+            metals.append((y0 + enclosure - metal_end, y1 - enclosure + metal_end))
+        return centres, metals
 
     def tie_to_rail(self, half, strip, centre):
         """Run a source contact's Metal1 to its rail: VSS below an NMOS strip, VDD above a PMOS strip."""
