@@ -16,17 +16,17 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - high
      - The first charge_share bench only set the inputs to 0 before CLK rose. When the inputs of an A = B = 1 evaluation are held through precharge, node W recharges in about 20 ps, so A finds no charge to share and a gate with a broken feedback network still passes.
      - The bench evaluates A = B = 1, drops all four inputs at least 1 ns before CLK falls and holds them at 0 through precharge. It then sweeps the gap from A to B from 50 ps to half a clock period and prints v(W) at the CLK rise against the specification's limit.
-     - charge_share bench with its v(W) figure, at -40 C and 125 C. Not built yet, listed as pending. Comes with the SABL_AND2 and CRSABL_AND2 part.
+     - ``benches/charge_share.sp`` with its v(W) figure, rows ``SABL_AND2_charge_share``, ``SABL_AND2_charge_share_w`` and the CRSABL_AND2 pair, at -40 C and 125 C at both CI corners. ``tests/test_bench_crosscheck.py`` compares v(W) and one case with a second simulation. The XOR2 and enable rows come with their parts.
    * - R2
      - high
      - The feedback_open patch tied the gate of M1 to VSS. The feedback network holds M1 off anyway while charge is shared, so the patched gate behaves like a correct one and the fault is never caught.
      - The patch cuts the gate of M1 from the feedback network and ties it to VDD. That is the plain SABL arrangement shown failing in Charge Recycling Sense Amplifier Based Logic (Tiri, Verbauwhede), section 2.5.
-     - The feedback_open fault must fail ``spec:charge_share``. Not built yet, listed as pending. Comes with the three faults of the SABL_AND2 and CRSABL_AND2 part.
+     - The ``feedback_open`` fault, ``tests/faults/feedback_open.patch``, which must fail ``spec:CRSABL_AND2_charge_share``. See the specification results for what it does on the drawn gate.
    * - R3
      - medium
      - The fault entries had no build step. Because signoff copies the built GDS and netlist, a patch to the layout generator would never reach LVS or a bench, and all three faults would pass unseen.
      - Each fault entry has a build that regenerates the Tcl, GDS, LEF and extracted netlist of the cells it touches.
-     - The signoff faults check at every landing. Not built yet, listed as pending. Comes with the three faults of the SABL_AND2 and CRSABL_AND2 part.
+     - The signoff faults check at every landing. All three entries have ``build = "make cells extract"``, which regenerates the Tcl, GDS, LEF and extracted netlist from the patched generator.
    * - R4
      - high
      - Rising-edge kit flip-flops in the shift-register chain would capture the precharge value (Y = Y_N = 0), and their outputs would change during evaluation and break monotonic inputs. Static timing passes this because it does not see values.
@@ -46,7 +46,7 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - medium
      - The legal expression excluded the domino spacer (A = A_N = 0 while CLK is high), so signoff re-simulated no data arc. A rail such as ``Y_N = !(A & B)`` is also wrong at the spacer.
      - The sign-off entry declares ``legal = "!(A & A_N) & !(B & B_N)"``, which admits the spacer. Both rails are functions of all five inputs, with the AND2 form given in S5.
-     - signoff logic and arcs with every data arc simulated and none reported as not simulated. Not built yet, listed as pending. The sign-off keys come with the SABL_AND2 and CRSABL_AND2 part and the data arcs with the characterisation part.
+     - signoff logic on SABL_AND2 and CRSABL_AND2 with the keys in place, which simulates the spacer. The arcs half is not built yet, is listed as pending and comes with the characterisation part.
    * - R8
      - medium
      - LSDN_X1 has no VDDH pin, so signoff drove A at VDD (1.08 V at ss_hot) while the characteriser drove it at 3.0 V. The thick-oxide input is about ten times weaker at 1.08 V, and no arc would agree with the Liberty within 5%.
@@ -56,7 +56,7 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - medium
      - With ss run only at 125 C and ff only at -40 C, CRSABL never ran at ss and -40 C. Its precharge levels are lowest there (about 0.61 V on the outputs and 0.15 V on the internal nodes).
      - ss_cold is added to ``make corners``, and the charge_share and energy rows run at -40 C and 125 C at every corner.
-     - charge_share and energy rows at both temperatures in CI. Not built yet, listed as pending. charge_share comes with the SABL_AND2 and CRSABL_AND2 part and energy with the energy masking study part.
+     - The charge_share rows run at -40 C and 125 C at tt and ss_hot in CI, and the CRSABL_AND2 failure found at ss and -40 C on the first layout is recorded in the specification results. The energy rows are not built yet, are listed as pending and come with the energy masking study part.
    * - R10
      - medium
      - The PMOS-to-NMOS current ratio per unit width that LSUP must overcome is 6.5 at ss but 7.5 at sf, both at 125 C (one ngspice operating point each). A cell sized for the CI corners fails at sf, which only ``make corners`` runs.
@@ -66,7 +66,7 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - medium
      - A delay ratio limit of 1.70 was carried over from the paper's 1.8 V process. At 1.08 V and 125 C, CRSABL evaluates with its latch NMOS gates near 0.63 V and about 0.11 of SABL's drive, so the row could never pass.
      - A schematic study fixes the delay ratio limit for each corner before layout, and the limit is not raised afterwards.
-     - The schematic study table in the specification and the delay_ratio row. Not built yet, listed as pending. Comes with the SABL_AND2 and CRSABL_AND2 part.
+     - The schematic study in the specification (``python -m efras.study``) and the rows ``delay_ratio_tt`` and ``delay_ratio_ss_hot``. The five other corners' limits wait for ``make corners``.
    * - R12
      - medium
      - The energy_ratio limit counted the 10 fF load (14.4 fJ at tt), which charge recycling cannot save. With a gate energy near 14 fJ, a correct CRSABL gate would still land near 0.89.
@@ -86,12 +86,12 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - high
      - In CRSABL_AND2 at ss and -40 C, A can rise while B and B_N are still 0. W then takes charge from the node behind Y and Y can pulse high before the latch recovers, and the bench prints 1 although the pulse would already have evaluated the next domino gate.
      - Holds for the plan. charge_share prints 1 only if, for every gap, the output that should stay low stays below the specification's low-level limit from CLK rise to CLK fall and the other output rises once.
-     - charge_share bench. Not built yet, listed as pending. Comes with the SABL_AND2 and CRSABL_AND2 part.
+     - charge_share bench, which judges the low output against 0.2 VDD from CLK rise to CLK fall and counts the rising crossings of the other. The AND2 rows are built, the XOR2 and enable rows come with their parts.
    * - S2
      - high
      - Only the two AND2 gates had a charge-sharing row. In a fully connected XOR2, A arriving first joins a discharged node to each side and both output nodes lose charge, which the AND2 result does not bound. The restorer of CRSABL_AND2_EN was not tested either.
      - Holds for the plan. charge_share runs on all five differential gates, with every internal DPDN node discharged first and with either input pair arriving first.
-     - charge_share rows for each differential gate. Not built yet, listed as pending. The AND2 rows come with the SABL_AND2 and CRSABL_AND2 part, the XOR2 rows with the XOR2 part and the enable row with the CRSABL_AND2_EN part.
+     - charge_share rows for each differential gate. The AND2 rows are built, and their bench runs every order of the two pairs after W is discharged. The XOR2 rows come with the XOR2 part and the enable row with the CRSABL_AND2_EN part, and stand in the pending list until then.
    * - S3
      - high
      - The clock select, ISO and the other array controls enter through sg13g2_IOPadAnalog and LSDN_X1. A level shifter stuck in silicon could then leave both arrays without a clock or clamp every array output.
@@ -106,7 +106,7 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - medium
      - The AND2 rail ``Y_N = CLK & (A_N | B_N)`` disagrees with the fully connected DPDN while B is at the spacer. With A_N = 1 and B = B_N = 0 there is no path to Z, so Y_N stays 0.
      - Holds for the plan. The fully connected network is kept, and the cell table, Liberty, Verilog and sign-off configuration state ``Y_N = CLK & (B_N | A_N & B)``. The XOR2 gates state each rail from their own network in the same way.
-     - signoff logic with the spacer legal. Not built yet, listed as pending. Comes with the SABL_AND2 and CRSABL_AND2 part, the Liberty with the characterisation part and the XOR2 functions with the XOR2 part.
+     - signoff logic with the spacer legal, on the Verilog of SABL_AND2 and CRSABL_AND2. The Liberty comes with the characterisation part and the XOR2 functions with the XOR2 part.
    * - S6
      - medium
      - EN of CRSABL_AND2_EN has no function and no timing, so neither signoff nor the characteriser can judge the cell.

@@ -1,7 +1,7 @@
 Specification results
 =====================
 
-The specification's limits and the two CI corners are locked in ``signoff/efras.limits.toml``, which ``signoff/efras.toml`` includes first. You never edit that file. A limit that a study shows to be wrong stays in force and its miss stands in ``signoff/pending`` with the reason. ``signoff/efras.toml`` holds only the rows whose limits the schematic study has still to fix (``LSUP_X4_switch`` and ``delay_ratio``).
+The specification's limits and the two CI corners are locked in ``signoff/efras.limits.toml``, which ``signoff/efras.toml`` includes first. You never edit that file. A limit that a study shows to be wrong stays in force and its miss stands in ``signoff/pending`` with the reason. ``signoff/efras.toml`` holds only the project's own rows: ``LSUP_X4_switch``, whose time limit at 15 pF waits for the LSUP_X4 study, and ``delay_ratio_tt`` and ``delay_ratio_ss_hot``, whose limits the schematic study below fixed.
 
 ``signoff`` runs each bench of ``benches/`` on the extracted netlists at every CI corner and at every point of a row's ``at`` key. The rows below are the ones whose cells are built. The rows of cells and benches not built yet stand in ``signoff/pending``.
 
@@ -54,7 +54,7 @@ The ISOLO_X1_float_x limit is 10% of the lowest corner VDD. It keeps the iso_flo
 Cross-checks of the bench figures
 ---------------------------------
 
-Every kind of figure the benches print is compared at one point with a second simulation. The decks are ``tests/cases/crosscheck_*.sp``, and ``tests/test_bench_crosscheck.py`` runs them after the sign-off run of ``make test``, on the extracted netlists that run left in ``build/signoff/efras/netlists/``, with the kit's models at the point's corner, temperature and supplies. Each second figure must lie within 5% of the bench figure in ``values.csv``. That tolerance catches a factor of 2 and a swapped LSDN_X1 edge, whose two delays differ by a factor of about 7.
+Every kind of figure the benches print is compared at one point with a second simulation, and each differential-gate figure is compared at the point where its precharge levels are lowest or its delay is typical. The decks are ``tests/cases/crosscheck_*.sp``, and ``tests/test_bench_crosscheck.py`` runs them after the sign-off run of ``make test``, on the extracted netlists that run left in ``build/signoff/efras/netlists/``, with the kit's models at the point's corner, temperature and supplies. Each second figure must lie within 5% of the bench figure in ``values.csv``. That tolerance catches a factor of 2 and a swapped LSDN_X1 edge, whose two delays differ by a factor of about 7.
 
 .. list-table::
    :header-rows: 1
@@ -94,5 +94,233 @@ Every kind of figure the benches print is compared at one point with a second si
      - 1.119 nA
      - 1.119 nA
      - operating point with A at VDDH, current read at the VSS return
+   * - SABL_AND2_charge_share, CRSABL_AND2_charge_share
+     - ss_hot, -40 C
+     - 1 and 1
+     - 1 and 1
+     - one run of the bench's history with A first and B_N 1 ns later, CLK edges found as crossings, judged from the peak of Y and the end value of Y_N. Judged again with the rails exchanged, it gives 0 and 0
+   * - SABL_AND2_charge_share_w
+     - ss_hot, -40 C
+     - -68.12 mV
+     - -68.21 mV
+     - same run, W read where CLK reaches VDD, compared by size after its sign
+   * - CRSABL_AND2_charge_share_w
+     - ss_hot, -40 C
+     - -153.38 mV
+     - -153.50 mV
+     - same run
+   * - delay_ratio_tt
+     - tt
+     - 1.3719
+     - 1.3792
+     - four transients, each after an evaluation of the other output, with 30 ps edges and the inputs settled 2 ns before CLK, each crossing found on its own
 
 The figures were printed by ``pytest -s tests/test_bench_crosscheck.py`` after the same ``make test`` run. The test also runs ``tests/cases/crosscheck_ls_switch_other_edge.sp``, a copy of the ls_switch deck that takes each delay on the opposite edge of A. It gave 1.1256 ns for the rise and 0.1630 ns for the fall, and the test passes only because neither agrees with the bench.
+
+Schematic study of SABL_AND2 and CRSABL_AND2
+---------------------------------------------
+
+The study sizes both gates for the least energy per cycle at 10 fF on each output and fixes the delay ratio limit for each corner before layout results are known. It runs on the schematics with the kit's corner models at a 20 MHz clock (25 ns of precharge and of evaluation), the top of the smart-card clock range in Charge Recycling Sense Amplifier Based Logic (Tiri, Verbauwhede), section 2.4. You repeat it with ``python -m efras.study``, which makes 176 ngspice runs in about 10 minutes on 8 cores and writes ``build/study/study.md``. The tables below come from that command, run on 2026-12-19 on the committed schematics.
+
+Energy per cycle is the charge from the VDD source over a run of 16 cycles that steps through every transition of the previous to the current value of A and B, times VDD, per cycle, at tt and 27 C. The sweep scales three device groups of each gate (pull-down network with foot, cross-coupled pair, output stage) by 1, 1.5 and 2, and a size set counts only when every cycle gives the right output at tt, ss_cold and ff_cold. Every upsizing costs energy, so the least energy lies at the contacted minimum width of 0.30 um, where every device of both gates now sits. The two exceptions are SABL's M1, whose length is set by the charge-sharing case below, and CRSABL's equalising PMOS at 0.60 um, which must settle the sense nodes within the precharge at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Energy per cycle at tt
+     - Next cheapest set
+     - All three groups doubled
+   * - SABL_AND2
+     - 28.27 fJ
+     - 29.21 fJ (pull-down network 1.5)
+     - 35.43 fJ
+   * - CRSABL_AND2
+     - 29.06 fJ
+     - 29.56 fJ (pull-down network 1.5)
+     - 34.69 fJ
+
+Note that CRSABL_AND2 draws more energy from VDD than SABL_AND2 at every size set. These totals include the 14.4 fJ of the load. The energy masking study separates the gate's own energy, as the energy_ratio row defines it.
+
+CLK to output delay is taken from CLK at half swing to the rising output at half swing, for each legal input value after an evaluation that raised the other output, and the slowest input is kept. The limit of each corner is the study's ratio times 1.15, rounded up to the next 0.05. The margin covers the layout parasitics, and a limit is never raised afterwards. The paper's ratio of 1.45 at 1.8 V is context only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SABL_AND2
+     - CRSABL_AND2
+     - CRSABL over SABL
+     - Limit
+   * - tt (1.20 V, 27 C)
+     - 359.3 ps
+     - 450.1 ps
+     - 1.253
+     - 1.45
+   * - ss_hot (1.08 V, 125 C)
+     - 585.0 ps
+     - 749.5 ps
+     - 1.281
+     - 1.50
+   * - ff_cold (1.32 V, -40 C)
+     - 242.6 ps
+     - 286.0 ps
+     - 1.179
+     - 1.40
+   * - ss_cold (1.08 V, -40 C)
+     - 583.7 ps
+     - 975.3 ps
+     - 1.671
+     - 1.95
+   * - sf (1.20 V, 27 C)
+     - 351.6 ps
+     - 421.9 ps
+     - 1.200
+     - 1.40
+   * - fs (1.20 V, 27 C)
+     - 368.9 ps
+     - 482.0 ps
+     - 1.307
+     - 1.55
+   * - ss_150 (1.08 V, 150 C)
+     - 587.0 ps
+     - 737.6 ps
+     - 1.257
+     - 1.45
+
+The tt and ss_hot limits are the rows ``delay_ratio_tt`` and ``delay_ratio_ss_hot`` of ``signoff/efras.toml``. The other five apply when ``make corners`` is written.
+
+CRSABL_AND2 equalises its sense nodes through one PMOS whose overdrive vanishes as they approach VDD - |Vtp|, so equalisation is slow at low VDD and cold. The table gives what is left after 25 ns of precharge that follows an evaluation, and the precharge level of SENSE_Y.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SENSE_Y - SENSE_YN after Y
+     - after Y_N
+     - SENSE_Y after Y
+     - SENSE_Y after Y_N
+   * - tt
+     - 0.160 mV
+     - 0.003 mV
+     - 0.897 V
+     - 0.922 V
+   * - ss_hot
+     - 0.260 mV
+     - 0.006 mV
+     - 0.801 V
+     - 0.822 V
+   * - ff_cold
+     - 0.102 mV
+     - 0.001 mV
+     - 1.022 V
+     - 1.058 V
+   * - ss_cold
+     - -0.036 mV
+     - 0.023 mV
+     - 0.642 V
+     - 0.641 V
+   * - sf
+     - 0.156 mV
+     - 0.002 mV
+     - 0.930 V
+     - 0.967 V
+   * - fs
+     - 0.140 mV
+     - 0.004 mV
+     - 0.861 V
+     - 0.876 V
+   * - ss_150
+     - 0.271 mV
+     - 0.007 mV
+     - 0.827 V
+     - 0.853 V
+
+A shorter precharge carries the last result on the sense nodes into the next evaluation, so you must not clock CRSABL_AND2 faster than the 20 MHz it is specified at until a faster clock has its own study.
+
+SABL's M1 length
+~~~~~~~~~~~~~~~~
+
+M1 of SABL_AND2 is always on, and its length sets how much of the charge that W takes from one tail reaches the other. The charge_share bench on the schematics, run with ``signoff sim signoff/efras.toml charge_share --schematic --corner ss_hot --at temp=-40`` on copies of the project that differed only in the length of MN2, gave this at ss, 1.08 V and -40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M1 length
+     - SABL_AND2 charge_share
+     - Failing cases
+   * - 0.60 um
+     - 0
+     - A first, then B_N 10 ns or 25 ns later: Y rises instead of Y_N
+   * - 1.00 um
+     - 0
+     - A first, then B_N 25 ns later: Y rises instead of Y_N
+   * - 1.50 um
+     - 1
+     -
+   * - 2.00 um
+     - 1
+     -
+
+The committed length is 1.50 um. It widens SABL_AND2 from 11 to 12 sites, and because M1's channel is charged and discharged with the tails in every cycle, it raises the energy per cycle at tt from 26.43 fJ (the same study with M1 at 1.00 um) to 28.27 fJ. The delay table above is for 1.50 um.
+
+SABL_AND2 and CRSABL_AND2 after extraction
+------------------------------------------
+
+The values were made by ``signoff run signoff/efras.toml``, run by ``make test`` on 2026-12-19, and read from ``build/signoff/efras/spec/values.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt, -40 C
+     - tt, 125 C
+     - ss_hot, -40 C
+     - ss_hot, 125 C
+   * - SABL_AND2_charge_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - SABL_AND2_charge_share_w
+     - at most 50 mV
+     - -43.4 mV
+     - 30.0 mV
+     - -68.1 mV
+     - -31.5 mV
+   * - CRSABL_AND2_charge_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - CRSABL_AND2_charge_share_w
+     - at most 50 mV
+     - -124.2 mV
+     - 9.8 mV
+     - -153.4 mV
+     - -67.2 mV
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Extracted
+     - Schematic study
+   * - delay_ratio_tt
+     - at most 1.45
+     - 1.372 (SABL_AND2 449.3 ps, CRSABL_AND2 616.4 ps)
+     - 1.253
+   * - delay_ratio_ss_hot
+     - at most 1.50
+     - 1.430
+     - 1.281
+
+The charge_share bench replays the worst case of section 2.5 of the paper for both orders of the input pairs, all four final inputs and gaps of 50 ps, 100 ps, 200 ps, 500 ps, 1 ns, 3 ns, 10 ns and 25 ns (half of the 50 ns period) between them. A run passes when the output that must stay low stays below 0.2 VDD from the rising to the falling CLK edge, and the other ends above 0.8 VDD 5 ns after the second pair, with one rising crossing of VDD / 2. Each gate has its own clock. CRSABL_AND2 gets the 25 ns of precharge it needs to equalise. SABL_AND2 gets 5 ns, because leakage from its tails, which precharge to about VDD - Vtn, keeps raising W at 125 C, and a longer precharge would leave W above the 50 mV that marks the worst case. v(W) is taken at the end of the rising CLK edge, after CLK has coupled into W. It is negative wherever the channel charge of A and B, left on W as they turn off, outweighs the leakage. The bench entry lists the two v(W) figures in ``as_printed``, because a negative v(W) is a real and harder case, not a sign error.
+
+Two layout changes came from this bench. In the first CRSABL_AND2 layout, W carried more than twice its present wiring, partly along the FEEDBACK track. At ss_hot and -40 C, with B_N 25 ns after A, the charge W took from TAIL_Y tipped the sense amplifier far enough that neither output rose, so W is now a 1.5 um run of about 0.5 fF. In the first SABL_AND2 layout, W ran next to the TAIL_Y track, and the tail's rise at the start of precharge coupled W above 50 mV at tt and 125 C. A free track now separates them.
+
+The feedback_open fault ties M1's gate of CRSABL_AND2 to VDD, which the paper shows failing at 0.18 um and 1.8 V. On this layout the patched gate still passes the charge_share row at all four points, so the fault is not caught and stands in ``signoff/pending`` with that case. A likely reason, not yet shown by a simulation of its own, is that at 1.08 V to 1.2 V the sense NMOS sit near threshold at the CRSABL precharge levels, so joining the two tails through M1 spreads the charge W takes over both sides instead of tipping the latch within the bench's longest gap.

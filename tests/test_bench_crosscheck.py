@@ -20,14 +20,28 @@ TOLERANCE = 0.05
 # Level-shifter stress point of the ls_switch rows, cold end
 STRESS = "ss_hot temp=-40 vdd=1.08 vddh=3.6"
 
-# One point for each kind of figure the benches print: deck, cell, printed figure, row, point
+# Cold end of the charge_share rows at the slow corner, where the precharge levels are lowest
+COLD = "ss_hot temp=-40"
+
+GATES = ("SABL_AND2", "CRSABL_AND2")
+
+# One point for each kind of figure the benches print: deck, cells, printed figure, row, point
 POINTS = [
-    ("crosscheck_iso_float.sp", "ISOLO_X1", "idd_peak_na", "ISOLO_X1_float_idd", "tt temp=125"),
-    ("crosscheck_iso_float.sp", "ISOLO_X1", "x_peak_mv", "ISOLO_X1_float_x", "tt temp=125"),
-    ("crosscheck_ls_switch.sp", "LSDN_X1", "LSDN_X1_rise_ns", "LSDN_X1_rise", STRESS),
-    ("crosscheck_ls_switch.sp", "LSDN_X1", "LSDN_X1_fall_ns", "LSDN_X1_fall", STRESS),
-    ("crosscheck_ls_leakage.sp", "LSDN_X1", "LSDN_X1_leak_low_na", "LSDN_X1_leak_low", "tt temp=125"),
-    ("crosscheck_ls_leakage.sp", "LSDN_X1", "LSDN_X1_leak_high_na", "LSDN_X1_leak_high", "tt temp=125"),
+    ("crosscheck_iso_float.sp", ("ISOLO_X1",), "idd_peak_na", "ISOLO_X1_float_idd", "tt temp=125"),
+    ("crosscheck_iso_float.sp", ("ISOLO_X1",), "x_peak_mv", "ISOLO_X1_float_x", "tt temp=125"),
+    ("crosscheck_ls_switch.sp", ("LSDN_X1",), "LSDN_X1_rise_ns", "LSDN_X1_rise", STRESS),
+    ("crosscheck_ls_switch.sp", ("LSDN_X1",), "LSDN_X1_fall_ns", "LSDN_X1_fall", STRESS),
+    ("crosscheck_ls_leakage.sp", ("LSDN_X1",), "LSDN_X1_leak_low_na", "LSDN_X1_leak_low", "tt temp=125"),
+    ("crosscheck_ls_leakage.sp", ("LSDN_X1",), "LSDN_X1_leak_high_na", "LSDN_X1_leak_high", "tt temp=125"),
+    ("crosscheck_charge_share.sp", GATES, "SABL_AND2_case_ok", "SABL_AND2_charge_share", COLD),
+    ("crosscheck_charge_share.sp", GATES, "CRSABL_AND2_case_ok", "CRSABL_AND2_charge_share", COLD),
+    ("crosscheck_delay_ratio.sp", GATES, "crsabl_over_sabl", "delay_ratio_tt", "tt"),
+]
+
+# v(W) may sit on either side of 0 V, so it is compared by size after its sign
+W_POINTS = [
+    ("SABL_AND2_w_mv", "SABL_AND2_charge_share_w", COLD),
+    ("CRSABL_AND2_w_mv", "CRSABL_AND2_charge_share_w", COLD),
 ]
 
 
@@ -44,31 +58,51 @@ def second_run(tmp_path_factory):
     root = kit_root()
     done = {}
 
-    def simulate(deck, cell, where):
-        key = (deck, cell, where)
+    def simulate(deck, cells, where):
+        key = (deck, cells, where)
         if key not in done:
             folder = tmp_path_factory.mktemp(Path(deck).stem)
-            print(f"crosscheck: {deck} on {cell} at {where}")
-            done[key] = run_deck(CASES / deck, [NETLISTS / f"{cell}.spice"], conditions(where, corners), folder, root)
+            print(f"crosscheck: {deck} on {' '.join(cells)} at {where}")
+            netlists = [NETLISTS / f"{cell}.spice" for cell in cells]
+            done[key] = run_deck(CASES / deck, netlists, conditions(where, corners), folder, root)
         return done[key]
 
     return simulate
 
 
-@pytest.mark.parametrize("deck, cell, name, row, where", POINTS, ids=[point[3] for point in POINTS])
-def test_bench_figure_matches_second_simulation(values, second_run, deck, cell, name, row, where):
+@pytest.mark.parametrize("deck, cells, name, row, where", POINTS, ids=[point[3] for point in POINTS])
+def test_bench_figure_matches_second_simulation(values, second_run, deck, cells, name, row, where):
     bench = bench_value(values, row, where)
-    second = figure(second_run(deck, cell, where), name, deck)
+    second = figure(second_run(deck, cells, where), name, deck)
     print(f"crosscheck: {row} at {where}: bench {bench:.6g}, second {second:.6g}")
     assert agree(bench, second, TOLERANCE), f"{row} at {where}: bench {bench:.6g}, second simulation {second:.6g}"
 
 
 def test_swapped_edges_are_caught(values, second_run):
     # The wrong copy takes each delay on the opposite edge of A, so neither figure may agree
-    printed = second_run("crosscheck_ls_switch_other_edge.sp", "LSDN_X1", STRESS)
+    printed = second_run("crosscheck_ls_switch_other_edge.sp", ("LSDN_X1",), STRESS)
     for name, row in (("LSDN_X1_rise_ns", "LSDN_X1_rise"), ("LSDN_X1_fall_ns", "LSDN_X1_fall")):
         bench = bench_value(values, row, STRESS)
         wrong = figure(printed, name)
         print(f"crosscheck: {row} at {STRESS}: bench {bench:.6g}, other edge {wrong:.6g}")
         assert not agree(bench, wrong, TOLERANCE), f"{row}: the other edge gave {wrong:.6g}, within tolerance"
 
+
+
+@pytest.mark.parametrize("name, row, where", W_POINTS, ids=[point[1] for point in W_POINTS])
+def test_w_matches_second_simulation(values, second_run, name, row, where):
+    bench = bench_value(values, row, where)
+    second = figure(second_run("crosscheck_charge_share.sp", GATES, where), name)
+    print(f"crosscheck: {row} at {where}: bench {bench:.6g} mV, second {second:.6g} mV")
+    assert (bench > 0) == (second > 0), f"{row}: bench {bench:.6g} mV and second {second:.6g} mV differ in sign"
+    assert agree(abs(bench), abs(second), TOLERANCE), f"{row}: bench {bench:.6g} mV, second {second:.6g} mV"
+
+
+def test_exchanged_rails_are_caught(values, second_run):
+    # Judging the same case with Y and Y_N exchanged must fail where the bench passed
+    printed = second_run("crosscheck_charge_share.sp", GATES, COLD)
+    for gate in GATES:
+        bench = bench_value(values, f"{gate}_charge_share", COLD)
+        wrong = figure(printed, f"{gate}_swapped_ok")
+        print(f"crosscheck: {gate}_charge_share at {COLD}: bench {bench:g}, rails exchanged {wrong:g}")
+        assert bench == 1 and wrong == 0, f"{gate}: bench {bench:g}, exchanged rails {wrong:g}"

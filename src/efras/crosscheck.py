@@ -125,8 +125,8 @@ def write_run(folder, kit_root, title, deck_body, netlists, point):
     return deck
 
 
-def run_deck(deck_path, netlists, point, folder, kit_root):
-    """Run one deck at one point and return every figure it prints."""
+def run_deck(deck_path, netlists, point, folder, kit_root, timeout=RUN_TIMEOUT_SECONDS):
+    """Run one deck at one point and return every figure it prints; timeout=None lets it run to the end."""
     deck_path = Path(deck_path)
     if not deck_path.is_file():
         raise CrossCheckError(f"deck missing: {deck_path}")
@@ -134,11 +134,11 @@ def run_deck(deck_path, netlists, point, folder, kit_root):
     deck = write_run(folder, kit_root, title, body, netlists, point)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
-                                text=True, timeout=RUN_TIMEOUT_SECONDS)
+                                text=True, timeout=timeout)
     except FileNotFoundError:
         raise CrossCheckError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise CrossCheckError(f"{deck_path.name} did not finish in {RUN_TIMEOUT_SECONDS} s") from None
+        raise CrossCheckError(f"{deck_path.name} did not finish in {timeout} s") from None
     output = result.stdout + result.stderr
     (deck.parent / "run.out").write_text(output)
     if result.returncode != 0:

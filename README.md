@@ -10,8 +10,10 @@ Every cell is double height (7.56 um, two CoreSite rows of sg13g2_stdcell) with 
 |---|---|---|---|
 | ISOLO_X1 | X = A & !ISO, no DC current from a floating A while ISO is high | VDD, VSS | layout, schematic, LEF, functional Verilog |
 | LSDN_X1 | X = A, 3.3 V input, 1.2 V output | VDD, VSS | layout, schematic, LEF, functional Verilog |
+| SABL_AND2 | Y = CLK & A & B, Y_N = CLK & (B_N \| A_N & B), dual-rail domino | VDD, VSS | layout, schematic, LEF, functional Verilog |
+| CRSABL_AND2 | as SABL_AND2, with charge recycling | VDD, VSS | layout, schematic, LEF, functional Verilog |
 
-The other cells of the design (LSUP_X1, LSUP_X4, the SABL and CRSABL gates, TAP and fill) are not built yet. Each stands in `signoff/pending` with its reason.
+The other cells of the design (LSUP_X1, LSUP_X4, the XOR2 gates, CRSABL_AND2_EN, TAP and fill) are not built yet. Each stands in `signoff/pending` with its reason.
 
 | Pin | ISOLO_X1 | LSDN_X1 |
 |---|---|---|
@@ -19,6 +21,8 @@ The other cells of the design (LSUP_X1, LSUP_X4, the SABL and CRSABL gates, TAP 
 | ISO | input, clamps X low while high | |
 | X | output | output |
 | VDD, VSS | rails | rails |
+
+The two AND2 gates take A, A_N, B, B_N and CLK and drive Y and Y_N. Both outputs are low while CLK is low, and exactly one rises while CLK is high once its inputs have arrived. Their inputs must be low during precharge and monotonic during evaluation, as in any domino stage, and CRSABL_AND2 is specified at a clock of at most 20 MHz. Each has a one-page note in `doc/cells/`.
 
 ## Using the library
 
@@ -51,10 +55,10 @@ The specification's limits and the CI corners are in `signoff/efras.limits.toml`
 
 | Path | Content |
 |---|---|
-| `src/efras/` | kit readers, layout generators, Magic runner |
+| `src/efras/` | kit readers, layout generators, Magic runner, schematic study (`python -m efras.study`), bench cross-checks |
 | `cells/NAME/` | committed views of each cell |
 | `lef/` | the DoubleHeightSite LEF |
 | `benches/` | ngspice benches of the specification |
 | `signoff/` | sign-off configuration and the pending list |
 | `tests/` | pytest, with `cases/` written here, `fixtures/` taken from elsewhere and `faults/` patches |
-| `doc/` | design review table and CI budget |
+| `doc/` | specification results and the schematic study, design review table, CI budget, cell notes |

@@ -1,0 +1,26 @@
+# CRSABL_AND2
+
+CRSABL_AND2 is the charge-recycling sense-amplifier-based AND2 and NAND2 gate of Charge Recycling Sense Amplifier Based Logic (Tiri, Verbauwhede), section 2.5. It takes dual-rail domino inputs and gives dual-rail domino outputs, so it drives the next differential gate directly. Its energy per cycle does not depend on the data, and it draws less energy and a lower peak current than SABL_AND2 because one clocked PMOS shares the charge of the high sense node with the low one at the start of precharge.
+
+| Pin | Direction | Function |
+|---|---|---|
+| A, A_N | input | first operand, dual rail |
+| B, B_N | input | second operand, dual rail |
+| CLK | input | precharge while low, evaluate while high |
+| Y | output | CLK & A & B |
+| Y_N | output | CLK & (B_N \| A_N & B) |
+| VDD, VSS | supply | 1.2 V core supply |
+
+## Operation
+
+While CLK is low, Y and Y_N are low and the sense nodes settle to about VDD - |Vtp|. At ss, 1.08 V and -40 C they need 10 ns to 15 ns to equalise, so the gate is specified at a 20 MHz clock (25 ns precharge). While CLK is high, exactly one output rises once its inputs arrive. Inputs must be low during precharge and monotonic during evaluation, as in any domino stage. An input pair may still be at 0 and 0 (the spacer) when CLK rises, and the gate then waits for it. With the B pair at the spacer, neither output rises. Y_N is therefore written as CLK & (B_N | A_N & B), which equals CLK & (A_N | B_N) for complementary inputs.
+
+Cascade the gate in domino fashion only. A p-type stage would leave the next gate's inputs near Vtn, where its input transistors leak.
+
+## Output restorer
+
+Each output is restored to full swing by the two-transistor circuit of Figure 3 (right) of the paper, whose PMOS is fed from the other sense node, so no current flows from VDD during precharge. Its drive is weaker than a static inverter's. The paper's high-Vt restorer (Figure 3, left) needs a high-Vt PMOS that SG13G2 does not offer, so it is not built. CRSABL_AND2_EN offers the enable-gated restorer (Figure 3, middle) instead, with an extra input EN.
+
+## Figures
+
+Delay, energy and leakage figures come with the characterisation, which writes this page from the Liberty and the bench results.
