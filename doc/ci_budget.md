@@ -4,10 +4,12 @@
 
 | Step | 8 cores, wall | 2 cores, wall | CPU (user, 8 cores) | Budget |
 |---|---|---|---|---|
-| Python environment (venv, klayout, pytest from PyPI) | 21.3 s | 21.5 s | 18.7 s | 3 min wall |
-| Cells through Magic (2 cells) | 1.1 s | 1.0 s | 1.4 s | 4 core-min for 11 cells |
-| `signoff run`, whole | 20.4 s | 36.6 s | 81.4 s | measured here, then held |
-| pytest (119 tests, with 6 ngspice runs) | 7.7 s | 7.9 s | 7.2 s | 2 core-min |
-| Whole `.ci/run` | 50 s | 67 s | | 60 min |
+| Python environment (venv, klayout, pytest from PyPI) | 19.9 s | 18.4 s | 17.6 s | 3 min wall |
+| Cells through Magic (4 cells) | 1.1 s | 1.5 s | 2.6 s | 4 core-min for 11 cells |
+| `signoff run`, whole | 187.0 s | 406.0 s | 662.7 s | measured here, then held |
+| pytest (201 tests, with 9 ngspice runs) | 16.2 s | 17.2 s | 15.4 s | 2 core-min |
+| Whole `.ci/run` | 224 s | 443 s | | 60 min |
+
+Most of `signoff run` is now the charge_share bench, whose 64 transients per point run at four points, and the faults check, which rebuilds the cells three times and runs the charge_share row again at four points for feedback_open.
 
 Characterisation and the routed block are not built yet, so their budget lines (35 and 10 core-minutes) have no time here. The part that adds them times `.ci/run` again in both ways and updates this table.

@@ -13,7 +13,7 @@ CRSABL_AND2 is the charge-recycling sense-amplifier-based AND2 and NAND2 gate of
 
 ## Operation
 
-While CLK is low, Y and Y_N are low and the sense nodes settle to about VDD - |Vtp|. At ss, 1.08 V and -40 C they need 10 ns to 15 ns to equalise, so the gate is specified at a 20 MHz clock (25 ns precharge). While CLK is high, exactly one output rises once its inputs arrive. Inputs must be low during precharge and monotonic during evaluation, as in any domino stage. An input pair may still be at 0 and 0 (the spacer) when CLK rises, and the gate then waits for it. With the B pair at the spacer, neither output rises. Y_N is therefore written as CLK & (B_N | A_N & B), which equals CLK & (A_N | B_N) for complementary inputs.
+While CLK is low, Y and Y_N are low and the sense nodes settle to about VDD - |Vtp|. They equalise through one PMOS whose drive fades as they converge, slowest at ss and -40 C, so the gate is specified at a 20 MHz clock (25 ns precharge). The specification results give what is left of the last result after 25 ns at each corner. While CLK is high, exactly one output rises once its inputs arrive. Inputs must be low during precharge and monotonic during evaluation, as in any domino stage. An input pair may still be at 0 and 0 (the spacer) when CLK rises, and the gate then waits for it. With the B pair at the spacer, neither output rises. Y_N is therefore written as CLK & (B_N | A_N & B), which equals CLK & (A_N | B_N) for complementary inputs.
 
 Cascade the gate in domino fashion only. A p-type stage would leave the next gate's inputs near Vtn, where its input transistors leak.
 
