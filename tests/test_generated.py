@@ -30,3 +30,14 @@ def test_committed_tcl_is_current(name, tmp_path):
 def test_generators_are_registered():
     # Guard the parametrised tests, which pytest would skip rather than fail on an empty list
     assert GENERATORS
+
+
+@pytest.mark.parametrize("name", sorted(GENERATORS))
+def test_internal_labels_sit_on_their_metal(name, kit):
+    # Magic attaches a label to the layer under its centre, so a label off its wire names nothing or another net
+    cell = GENERATORS[name](kit)
+    for label, layer, (x0, y0, x1, y1) in cell.labels:
+        x, y = (x0 + x1) / 2, (y0 + y1) / 2
+        under = [box for shape, box in cell.shapes if shape == layer and box[0] <= x <= box[2] and box[1] <= y <= box[3]]
+        print(f"label: {name} {label} at ({x:.3f}, {y:.3f}) on {len(under)} {layer} shapes")
+        assert under, f"{name}: label {label} at ({x:.3f}, {y:.3f}) is on no {layer}"

@@ -280,13 +280,13 @@ box 3.78um 2.03um 3.94um 2.19um
 label SENSE_Y c metal1
 box 1.82um 1.69um 1.98um 1.85um
 label SENSE_YN c metal1
-box 1.275um 0.94um 2.625um 1.1um
+box 1.275um 6.46um 2.625um 6.62um
 label Z c metal1
-box 0.765um 1.28um 3.925um 1.44um
+box 0.765um 6.12um 3.925um 6.28um
 label W c metal1
-box 0.255um 1.96um 2.485um 2.12um
+box 0.255um 5.44um 2.485um 5.6um
 label TAIL_Y c metal1
-box 3.195um 0.92um 3.355um 1.08um
+box 3.195um 6.48um 3.355um 6.64um
 label TAIL_YN c metal1
 
 # pSD band instances

@@ -187,22 +187,22 @@ def network_row(cell, plan, risers):
     for x in (z_left, z_right):
         p.metal_column(half, x, n_metal_top, z_trunk + cut / 2)
     p.metal_row(half, z_left, z_right, z_trunk)
-    cell.label("Z", "metal1", (p.x(z_left), z_trunk - cut / 2, p.x(z_right), z_trunk + cut / 2))
+    cell.label("Z", "metal1", half.box(p.x(z_left), z_trunk - cut / 2, p.x(z_right), z_trunk + cut / 2))
     for x in (w_left, w_right):
         p.metal_column(half, x, n_metal_top, w_trunk + cut / 2)
     p.metal_row(half, w_left, w_right, w_trunk)
-    cell.label("W", "metal1", (p.x(w_left), w_trunk - cut / 2, p.x(w_right), w_trunk + cut / 2))
+    cell.label("W", "metal1", half.box(p.x(w_left), w_trunk - cut / 2, p.x(w_right), w_trunk + cut / 2))
 
     # Bring TAIL_Y down to its trunk and TAIL_YN straight onto its contact
     p.metal_column(half, tail_y, n_metal_top, tail_trunk + cut / 2)
     p.via(half, -riser, tail_trunk)
     p.metal_row(half, tail_y, -riser, tail_trunk)
-    cell.label("TAIL_Y", "metal1", (p.x(tail_y), tail_trunk - cut / 2, p.x(-riser), tail_trunk + cut / 2))
+    cell.label("TAIL_Y", "metal1", half.box(p.x(tail_y), tail_trunk - cut / 2, p.x(-riser), tail_trunk + cut / 2))
     tail_via = n_low + NETWORK_N + p.poly_to_diffusion + pad
     p.via(half, tail_yn, tail_via)
     p.metal_column(half, tail_yn, n_metal_top - cut, tail_via)
-    cell.label("TAIL_YN", "metal1", (p.x(tail_yn - cut / 2), tail_via - cut / 2,
-                                      p.x(tail_yn + cut / 2), tail_via + cut / 2))
+    cell.label("TAIL_YN", "metal1", half.box(p.x(tail_yn - cut / 2), tail_via - cut / 2,
+                                             p.x(tail_yn + cut / 2), tail_via + cut / 2))
     for x, bottom_y, top_y in ((-riser, risers["tail_via"], tail_trunk), (riser, risers["tail_via"], tail_via)):
         p.box(cell.bottom, "poly", x - length / 2, bottom_y, x + length / 2, cell.height - top_y)
 
