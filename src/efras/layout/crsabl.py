@@ -82,7 +82,7 @@ def sense_row(cell, p, c):
     """Bottom row: MP0 on the centre line, the sense pair with M1 between the tails, restorers outward."""
     half = cell.bottom
     rows = p.rows
-    cut, enclosure, to_gate, length, pad = p.cut, p.enclosure, p.to_gate, p.length, p.pad
+    cut, enclosure, length, pad = p.cut, p.enclosure, p.length, p.pad
     n_low, p_high = rows.n_low, rows.p_high
     n_top = n_low + max(SENSE_N, RESTORE_N)
 
@@ -130,12 +130,8 @@ def sense_row(cell, p, c):
               middle + side * cut / 2, p_high - enclosure + p.metal_end)
 
         # Draw the output column as the pin and lift it onto its riser
-        output_box = (side * c.output - cut / 2, n_low + enclosure - p.metal_end,
-                      side * c.output + cut / 2, p_high - enclosure + p.metal_end)
-        p.box(half, "metal1", *output_box)
-        cell.pin("Y_N" if side < 0 else "Y", "metal1",
-                 (p.x(min(output_box[0], output_box[2])), output_box[1],
-                  p.x(max(output_box[0], output_box[2])), output_box[3]), "output")
+        p.output_pin(half, "Y_N" if side < 0 else "Y", side * c.output, n_low + enclosure - p.metal_end,
+                     p_high - enclosure + p.metal_end)
         p.via(half, side * c.output_riser, low_trunk)
         p.metal_row(half, side * c.output, side * c.output_riser, low_trunk)
 
@@ -148,15 +144,8 @@ def sense_row(cell, p, c):
         p.metal_column(half, side * c.equalise, equalise_y - cut / 2, p_high - EQUALISE_P + enclosure)
         p.metal_row(half, side * c.equalise, side * c.drain, equalise_y)
 
-    # Cross-couple the pair. The two trunks overlap in x, so SENSE_Y runs one track above SENSE_YN.
-    offset = max(c.sense_gate - pad, c.tail + length / 2 + p.poly_space + pad)
-    if offset + cut / 2 + p.metal_end > c.drain - cut / 2 - p.metal_space + 1e-6:
-        raise ValueError(f"{cell.name}: no room for the cross-coupling contacts")
-    for side, y, name in ((-1, high_trunk, "SENSE_Y"), (1, low_trunk, "SENSE_YN")):
-        p.via(half, -side * offset, y)
-        p.metal_row(half, side * c.drain, -side * offset, y)
-        cell.label(name, "metal1", (p.x(-side * offset - cut / 2), y - cut / 2,
-                                    p.x(-side * offset + cut / 2), y + cut / 2))
+    # Cross-couple the pair
+    p.cross_couple(half, c.sense_gate, c.tail, c.drain, high_trunk, low_trunk)
 
     return {"tail_via": tail_via, "output_via": low_trunk}
 
@@ -247,15 +236,7 @@ def network_row(cell, p, c, bottom):
 
     # Contact the inputs above the tracks. This list is the only place that assigns A and A_N to their gates.
     for name, x in (("A", c.a), ("CLK", -length / 2), ("B", c.b), ("A_N", c.a_n), ("B_N", c.b_n)):
-        centre = x + length / 2
-        p.poly_column(half, centre, network_top, pin_via)
-        p.via(half, centre, pin_via, horizontal=False)
-        bottom_y = pin_via - cut / 2 - p.metal_end
-        # Round the half width up to the grid, so the pin keeps M1.d once both edges are snapped
-        width = max(cut, 2 * cell.snap_up(cell.r("M1.d") / (pin_top - bottom_y) / 2))
-        pin = (centre - width / 2, bottom_y, centre + width / 2, pin_top)
-        p.box(half, "metal1", *pin)
-        cell.pin(name, "metal1", half.box(p.x(pin[0]), pin[1], p.x(pin[2]), pin[3]), "input")
+        p.input_pin(half, name, x + length / 2, network_top, pin_via, pin_top)
 
     # Draw the inverter and the Y half of the NOR2 on the Y riser
     block = [(p.x(c.inverter), length), (p.x(c.nor_y), length)]

@@ -49,6 +49,41 @@ class Plan:
     def via(self, half, x, y, horizontal=True):
         self.cell.poly_contact(half, self.x(x), y, horizontal)
 
+    def output_pin(self, half, name, x, low, high):
+        """Vertical Metal1 output column at centre-relative x, which is also the pin."""
+        box = (x - self.cut / 2, low, x + self.cut / 2, high)
+        self.box(half, "metal1", *box)
+        self.cell.pin(name, "metal1", (self.x(min(box[0], box[2])), low, self.x(max(box[0], box[2])), high), "output")
+
+    def input_pin(self, half, name, centre, gate_top, pin_via, pin_top):
+        """Gate column from gate_top up to a poly contact at pin_via, under a Metal1 pin up to pin_top."""
+        cell = self.cell
+        self.poly_column(half, centre, gate_top, pin_via)
+        self.via(half, centre, pin_via, horizontal=False)
+        bottom = pin_via - self.cut / 2 - self.metal_end
+
+        # Round the half width up to the grid, so the pin keeps M1.d once both edges are snapped
+        width = max(self.cut, 2 * cell.snap_up(cell.r("M1.d") / (pin_top - bottom) / 2))
+        pin = (centre - width / 2, bottom, centre + width / 2, pin_top)
+        self.box(half, "metal1", *pin)
+        cell.pin(name, "metal1", half.box(self.x(pin[0]), pin[1], self.x(pin[2]), pin[3]), "input")
+
+    def cross_couple(self, half, sense_gate, riser, drain, high_trunk, low_trunk):
+        """Join each sense drain to the gate column of the other side.
+
+        The two trunks overlap in x, so SENSE_Y runs one track above SENSE_YN; this is the only place where
+        the halves differ.
+        """
+        cut, pad, length = self.cut, self.pad, self.length
+        offset = max(sense_gate - pad, riser + length / 2 + self.poly_space + pad)
+        if offset + cut / 2 + self.metal_end > drain - cut / 2 - self.metal_space + 1e-6:
+            raise ValueError(f"{self.cell.name}: no room for the cross-coupling contacts")
+        for side, y, name in ((-1, high_trunk, "SENSE_Y"), (1, low_trunk, "SENSE_YN")):
+            self.via(half, -side * offset, y)
+            self.metal_row(half, side * drain, -side * offset, y)
+            self.cell.label(name, "metal1", (self.x(-side * offset - cut / 2), y - cut / 2,
+                                             self.x(-side * offset + cut / 2), y + cut / 2))
+
 
 def bottom_row(cell, plan):
     """Sense pair with M1 between the tails, precharge PMOS and output inverters, mirrored about the centre line.
@@ -115,28 +150,16 @@ def bottom_row(cell, plan):
 
         # Join the sense drains and the output drains; the output drain is the pin
         p.metal_column(half, side * drain, n_low + enclosure - p.metal_end, p_high - enclosure + p.metal_end)
-        output_box = (side * output - cut / 2, n_low + enclosure - p.metal_end,
-                      side * output + cut / 2, p_high - enclosure + p.metal_end)
-        p.box(half, "metal1", *output_box)
-        cell.pin("Y_N" if side < 0 else "Y", "metal1",
-                 (p.x(min(output_box[0], output_box[2])), output_box[1],
-                  p.x(max(output_box[0], output_box[2])), output_box[3]), "output")
+        p.output_pin(half, "Y_N" if side < 0 else "Y", side * output, n_low + enclosure - p.metal_end,
+                     p_high - enclosure + p.metal_end)
 
         # Run the tail from its contact to the riser contact
         p.metal_column(half, side * tail, n_low, tail_via + cut / 2)
         p.via(half, side * riser, tail_via)
         p.metal_row(half, side * tail, side * riser, tail_via)
 
-    # Cross-couple the pair. The two trunks must overlap in x, so SENSE_Y runs one track above SENSE_YN;
-    # this is the only place where the halves differ.
-    offset = max(sense_gate - pad, riser + length / 2 + p.poly_space + pad)
-    if offset + cut / 2 + p.metal_end > drain - cut / 2 - p.metal_space + 1e-6:
-        raise ValueError(f"{cell.name}: no room for the cross-coupling contacts")
-    for side, y, name in ((-1, high_trunk, "SENSE_Y"), (1, low_trunk, "SENSE_YN")):
-        p.via(half, -side * offset, y)
-        p.metal_row(half, side * drain, -side * offset, y)
-        cell.label(name, "metal1", (p.x(-side * offset - cut / 2), y - cut / 2,
-                                    p.x(-side * offset + cut / 2), y + cut / 2))
+    # Cross-couple the pair
+    p.cross_couple(half, sense_gate, riser, drain, high_trunk, low_trunk)
 
     return {"clock": clock_gate + length / 2, "riser": riser, "tail_via": tail_via, "p_top": p_high}
 
@@ -221,14 +244,7 @@ def network_row(cell, plan, risers):
 
     # Contact the inputs above the clock trunk
     for name, x in (("A", a), ("B", b_gate), ("B_N", b_n), ("A_N", a_n)):
-        centre = x + length / 2
-        p.poly_column(half, centre, n_low + NETWORK_N, pin_via)
-        p.via(half, centre, pin_via, horizontal=False)
-        bottom = pin_via - cut / 2 - p.metal_end
-        width = max(cut, cell.snap_up(cell.r("M1.d") / (pin_top - bottom)))
-        pin = (centre - width / 2, bottom, centre + width / 2, pin_top)
-        p.box(half, "metal1", *pin)
-        cell.pin(name, "metal1", half.box(p.x(pin[0]), pin[1], p.x(pin[2]), pin[3]), "input")
+        p.input_pin(half, name, x + length / 2, n_low + NETWORK_N, pin_via, pin_top)
 
 
 def build_sabl_and2(kit):
