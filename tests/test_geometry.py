@@ -214,3 +214,13 @@ def test_thick_oxide_edge_clearance(edit, values, name):
     r = cell.r
     limits = {"edge": r("TGO.e") / 2 + r("TGO.a"), "oxide": r("TGO.a") + r("TGO.b")}
     assert Rows(cell).hv_clearance == cell.snap_up(tightest(limits, name, highest=True))
+
+
+def test_frame_band_bounds_tap_well_and_psd_band(cell):
+    end = 1.5
+    cell.frame(band=(-cell.kit.well.side_overhang, end))
+    wells = [box for name, box in cell.shapes if name == "nwell"]
+    assert [(box[0], box[2]) for box in wells] == [(-cell.kit.well.side_overhang, end)]
+    assert spans(cell, "nsd") == [(0.0, cell.snap(end - cell.r("NW.e")))]
+    assert all(x1 <= end - cell.r("NW.e") for x0, x1 in spans(cell, "nsc"))
+    assert cell.psd_band[2] == end

@@ -109,11 +109,20 @@ class Cell:
         """Least distance from the cell edge for a shape whose own spacing rule is 'rule'."""
         return self.snap_up(self.r(rule) / 2)
 
-    def frame(self, crossings=()):
-        """Rails, taps and NWell band; 'crossings' are x spans where poly passes under the VDD rail."""
+    def frame(self, crossings=(), band=None):
+        """Rails, taps and NWell band; 'crossings' are x spans where poly passes under the VDD rail.
+
+        band: x span of the VDD NWell band, by default the full width and the kit's overhang past both sides.
+        The well tap and the pSD band stay within it.
+        """
         width, row, height = self.width, self.row, self.height
         rail = self.rail_half_width
         tap = self.tap_half_height
+        well = self.kit.well
+        if band is None:
+            band = (-well.side_overhang, width + well.side_overhang)
+        tap_start = self.snap(max(0.0, band[0] + self.r("NW.e")))
+        tap_end = self.snap(min(width, band[1] - self.r("NW.e")))
 
         # Draw rails and substrate taps
         for y in (0.0, height):
@@ -123,11 +132,13 @@ class Cell:
 
         # Break the well tap where poly crosses the VDD rail
         keepout = sorted((x0 - self.r("Gat.d"), x1 + self.r("Gat.d")) for x0, x1 in crossings)
-        pieces, start = [], 0.0
+        pieces, start = [], tap_start
         for x0, x1 in keepout:
+            if x0 >= tap_end or x1 <= tap_start:
+                continue
             pieces.append((start, x0))
             start = max(start, x1)
-        pieces.append((start, width))
+        pieces.append((start, tap_end))
         least_length = self.r("Act.d") / (2 * tap)
         for x0, x1 in pieces:
             if x1 - x0 >= least_length:
@@ -136,15 +147,16 @@ class Cell:
         self.tap_contacts("psc", height, [(0.0, width)])
         self.tap_contacts("nsc", row, [p for p in pieces if p[1] - p[0] >= least_length])
 
-        well = self.kit.well
         # Continue the kit's NWell band
-        self.paint("nwell", -well.side_overhang, well.bottom, width + well.side_overhang, height - well.bottom)
+        self.paint("nwell", band[0], well.bottom, band[1], height - well.bottom)
 
         # Span the PMOS rows with pSD bands, so abutted cells merge them without notches
         overhang = max(0.0, self.r("pSD.c") - self.diffusion_clearance)
         band_low = well.bottom + self.r("NW.c") - self.r("pSD.i")
         band_high = row - tap - self.r("pSD.d1")
-        self.psd_band = tuple(self.snap(v) for v in (-overhang, band_low, width + overhang, band_high))
+        band_left = -overhang if band[0] < 0 else band[0]
+        band_right = width + overhang if band[1] > width else band[1]
+        self.psd_band = tuple(self.snap(v) for v in (band_left, band_low, band_right, band_high))
 
         self.pin("VSS", "metal1", (0, -rail, width, rail), "inout", "ground", abutment=True)
         self.pin("VSS", "metal1", (0, height - rail, width, height + rail), "inout", "ground", abutment=True)
