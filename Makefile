@@ -11,11 +11,11 @@ CELLS := $(notdir $(wildcard cells/*))
 export PYTHONPATH := $(CURDIR)/src
 export TIMEFORMAT := step time: %R s wall, %U s user, %S s system
 
-.PHONY: all test cells views extract signoff pytest pending clean
+.PHONY: all test cells views extract signoff compare pytest pending clean
 
 all: signoff
 
-test: signoff pytest pending
+test: signoff compare pytest pending
 
 # Python environment with the packages the project imports
 $(PYTHON): pyproject.toml
@@ -37,6 +37,10 @@ extract: cells
 signoff: cells
 	@mkdir -p build
 	time signoff run $(CONFIG) | tee build/signoff.txt
+
+# LSUP_X1 beside the kit's sg13g2_LevelUp at both CI corners; the bench has no rows, so signoff run skips it
+compare: cells
+	for corner in tt ss_hot; do signoff sim $(CONFIG) ls_compare --corner $$corner || exit 1; done
 
 pytest: $(PYTHON)
 	time $(PYTHON) -m pytest -q tests

@@ -25,6 +25,9 @@ COLD = "ss_hot temp=-40"
 
 GATES = ("SABL_AND2", "CRSABL_AND2")
 
+# LSUP_X1 power-up with VDDH first and A high, the case that flips the latch as VDD comes up, where leakage is largest
+POWER_UP = "tt temp=125"
+
 # One point for each kind of figure the benches print: deck, cells, printed figure, row, point
 POINTS = [
     ("crosscheck_iso_float.sp", ("ISOLO_X1",), "idd_peak_na", "ISOLO_X1_float_idd", "tt temp=125"),
@@ -33,6 +36,16 @@ POINTS = [
     ("crosscheck_ls_switch.sp", ("LSDN_X1",), "LSDN_X1_fall_ns", "LSDN_X1_fall", STRESS),
     ("crosscheck_ls_leakage.sp", ("LSDN_X1",), "LSDN_X1_leak_low_na", "LSDN_X1_leak_low", "tt temp=125"),
     ("crosscheck_ls_leakage.sp", ("LSDN_X1",), "LSDN_X1_leak_high_na", "LSDN_X1_leak_high", "tt temp=125"),
+    ("crosscheck_lsup_switch.sp", ("LSUP_X1",), "LSUP_X1_rise_ns", "LSUP_X1_rise", STRESS),
+    ("crosscheck_lsup_switch.sp", ("LSUP_X1",), "LSUP_X1_fall_ns", "LSUP_X1_fall", STRESS),
+    ("crosscheck_lsup_leakage.sp", ("LSUP_X1",), "LSUP_X1_leak_vdd_high_na", "LSUP_X1_leak_vdd_high", "tt temp=125"),
+    ("crosscheck_lsup_leakage.sp", ("LSUP_X1",), "LSUP_X1_leak_vddh_low_na", "LSUP_X1_leak_vddh_low", "tt temp=125"),
+    ("crosscheck_lsup_powerup.sp", ("LSUP_X1",), "LSUP_X1_vddh_first_high_peak_ratio", "LSUP_X1_vddh_first_high_peak",
+     POWER_UP),
+    ("crosscheck_lsup_powerup.sp", ("LSUP_X1",), "LSUP_X1_vddh_first_high_held_na", "LSUP_X1_vddh_first_high_held",
+     POWER_UP),
+    ("crosscheck_lsup_powerup.sp", ("LSUP_X1",), "LSUP_X1_vddh_first_high_state", "LSUP_X1_vddh_first_high_state",
+     POWER_UP),
     ("crosscheck_charge_share.sp", GATES, "SABL_AND2_case_ok", "SABL_AND2_charge_share", COLD),
     ("crosscheck_charge_share.sp", GATES, "CRSABL_AND2_case_ok", "CRSABL_AND2_charge_share", COLD),
     ("crosscheck_delay_ratio.sp", GATES, "crsabl_over_sabl", "delay_ratio_tt", "tt"),
@@ -87,6 +100,23 @@ def test_swapped_edges_are_caught(values, second_run):
         print(f"crosscheck: {row} at {STRESS}: bench {bench:.6g}, other edge {wrong:.6g}")
         assert not agree(bench, wrong, TOLERANCE), f"{row}: the other edge gave {wrong:.6g}, within tolerance"
 
+
+def test_lsup_swapped_edges_are_caught(values, second_run):
+    printed = second_run("crosscheck_lsup_switch.sp", ("LSUP_X1",), STRESS)
+    for edge in ("rise", "fall"):
+        bench = bench_value(values, f"LSUP_X1_{edge}", STRESS)
+        wrong = figure(printed, f"LSUP_X1_other_{edge}_ns")
+        print(f"crosscheck: LSUP_X1_{edge} at {STRESS}: bench {bench:.6g}, other edge {wrong:.6g}")
+        assert not agree(bench, wrong, TOLERANCE), f"LSUP_X1_{edge}: the other edge gave {wrong:.6g}, within tolerance"
+
+
+def test_lsup_opposite_state_is_caught(values, second_run):
+    # Judging the final X against the other rail must fail where the bench passed
+    printed = second_run("crosscheck_lsup_powerup.sp", ("LSUP_X1",), POWER_UP)
+    bench = bench_value(values, "LSUP_X1_vddh_first_high_state", POWER_UP)
+    wrong = figure(printed, "LSUP_X1_vddh_first_high_opposite_state")
+    print(f"crosscheck: LSUP_X1_vddh_first_high_state at {POWER_UP}: bench {bench:g}, opposite level {wrong:g}")
+    assert bench == 1 and wrong == 0, f"bench {bench:g}, opposite level {wrong:g}"
 
 
 @pytest.mark.parametrize("name, row, where", W_POINTS, ids=[point[1] for point in W_POINTS])
