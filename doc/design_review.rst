@@ -61,7 +61,7 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - medium
      - The PMOS-to-NMOS current ratio per unit width that LSUP must overcome is 6.5 at ss but 7.5 at sf, both at 125 C (one ngspice operating point each). A cell sized for the CI corners fails at sf, which only ``make corners`` runs.
      - LSUP_X1 and LSUP_X4 are sized at sf and 125 C with margin. The schematic study records the margin and the sf corner of ``make corners`` confirms it.
-     - The schematic study in the specification and the LSUP_X1_rise, LSUP_X1_fall and LSUP_X4_switch rows of ``make corners``. Not built yet, listed as pending. Comes with the LSUP_X1 part, and with the LSUP_X4 part for the wider cell.
+     - The LSUP_X1 schematic study in the specification (``python -m efras.ls_study``, run on 2026-12-20) sizes the cell at every process corner at -40 C, 125 C and 150 C, with VDD at 0.97 V, 10% below its lowest. Its least margin is 140 mV, at ss and sf at -40 C, so the cold end is harder than sf at 125 C. The extracted cell passes LSUP_X1_rise and LSUP_X1_fall at tt and ss_hot in CI. The sf rows of ``make corners`` are not written yet and stand in pending under corners:spec. LSUP_X4 comes with its own part.
    * - R11
      - medium
      - A delay ratio limit of 1.70 was carried over from the paper's 1.8 V process. At 1.08 V and 125 C, CRSABL evaluates with its latch NMOS gates near 0.63 V and about 0.11 of SABL's drive, so the row could never pass.

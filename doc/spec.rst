@@ -1,7 +1,7 @@
 Specification results
 =====================
 
-The specification's limits and the two CI corners are locked in ``signoff/efras.limits.toml``, which ``signoff/efras.toml`` includes first. You never edit that file. A limit that a study shows to be wrong stays in force and its miss stands in ``signoff/pending`` with the reason. ``signoff/efras.toml`` holds only the project's own rows: ``LSUP_X4_switch``, whose time limit at 15 pF waits for the LSUP_X4 study, and ``delay_ratio_tt`` and ``delay_ratio_ss_hot``, whose limits the schematic study below fixed.
+The specification's limits and the two CI corners are locked in ``signoff/efras.limits.toml``, which ``signoff/efras.toml`` includes first. You never edit that file. A limit that a study shows to be wrong stays in force and its miss stands in ``signoff/pending`` with the reason. ``signoff/efras.toml`` holds only the project's own rows: ``LSUP_X4_switch``, whose time limit at 15 pF waits for the LSUP_X4 study, ``delay_ratio_tt`` and ``delay_ratio_ss_hot``, whose limits the schematic study below fixed, and the LSUP_X1 power-up rows, whose limits are given with their results.
 
 ``signoff`` runs each bench of ``benches/`` on the extracted netlists at every CI corner and at every point of a row's ``at`` key. The rows below are the ones whose cells are built. The rows of cells and benches not built yet stand in ``signoff/pending``.
 
@@ -51,6 +51,152 @@ The values were made by ``signoff run signoff/efras.toml``, run by ``make test``
 
 The ISOLO_X1_float_x limit is 10% of the lowest corner VDD. It keeps the iso_float rows from passing on a bench whose ISO input is not high. The LSDN_X1 fall is the slower edge because the thick-oxide PMOS of the input stage pulls up with only VDD on its gate.
 
+LSUP_X1
+-------
+
+The values were made by ``signoff run signoff/efras.toml``, run by ``make test`` on 2026-12-20, and read from ``build/signoff/efras/spec/values.csv``. Each value is the worst over the temperatures in the row's ``at`` key. LSUP_X1 is 20 sites (9.60 um) wide and carries 10.59 fF of wiring capacitance after extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - Conditions
+   * - LSUP_X1_rise
+     - at most 5 ns
+     - 1.021 ns
+     - 1.332 ns
+     - VDD 1.08 V, VDDH 3.6 V, 10 fF, -40 C and 125 C (worst at 125 C), A half swing to X at 90% of VDDH
+   * - LSUP_X1_fall
+     - at most 5 ns
+     - 1.534 ns
+     - 1.882 ns
+     - same conditions, A half swing to X at 10% of VDDH
+   * - LSUP_X1_leak_vdd_low
+     - at most 100 nA
+     - 0.386 nA
+     - 0.036 nA
+     - 125 C, A at 0, from VDD
+   * - LSUP_X1_leak_vdd_high
+     - at most 100 nA
+     - 1.212 nA
+     - 0.167 nA
+     - 125 C, A at VDD, from VDD
+   * - LSUP_X1_leak_vddh_low
+     - at most 100 nA
+     - 0.101 nA
+     - 0.032 nA
+     - 125 C, A at 0, from VDDH
+   * - LSUP_X1_leak_vddh_high
+     - at most 100 nA
+     - 0.078 nA
+     - 0.018 nA
+     - 125 C, A at VDD, from VDDH
+
+The fall is the slower edge because the node that must rise, Q_N, is pulled up by a latch PMOS 1.00 um long.
+
+The margin search of the schematic study also runs on the extracted netlist, with ``python -m efras.ls_study --extracted build/signoff/efras/netlists/LSUP_X1.spice`` (315 runs, under a minute on 8 cores, run on 2026-12-20 after the same ``make test``). It covers the sf corner and the three other process corners that CI does not run. At VDD 1.08 V and VDDH 3.6 V the slowest edge is 1.92 ns (ss, 150 C), and the least margin below 1.08 V is 120 mV (ss, -40 C), then 140 mV (sf, -40 C).
+
+Power-up
+~~~~~~~~
+
+The ls_powerup bench brings the two supplies up one after the other, each with a 200 ns ramp, in both orders and with A low and A high. With A high, A is tied to VDD, so it rises with VDD. The specification gives no limits for power-up, so the project set these, as rows of ``signoff/efras.toml``:
+
+- The peak VDDH current of each case is at most the peak VDDH current of the same cell switching in operation at the same corner, in the same run. A supply sequence then asks no more of VDDH than operation does.
+- With VDDH up and VDD still off, VDDH draws at most 100 nA, the leakage limit of the specification.
+- Once both supplies are up, X is below 10% of VDDH with A low and above 90% with A high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Peak over switching peak, tt
+     - ss_hot
+     - Final X
+   * - VDDH first, A low
+     - 0.015
+     - 0.026
+     - low, at every point
+   * - VDDH first, A high
+     - 0.744
+     - 0.844
+     - high, at every point
+   * - VDD first, A low
+     - 0.002
+     - 0.003
+     - low, at every point
+   * - VDD first, A high
+     - 0.007
+     - 0.012
+     - high, at every point
+
+With VDDH up and VDD off, VDDH draws at most 0.147 nA (tt, 125 C). While VDD is off, the extracted cell settles with Q_N at VDDH and X low, so only the case of VDDH first with A high flips the latch as VDD arrives, and only that case draws a peak near a switching event. Which state the latch takes depends on the parasitics of the two nodes, and either state holds with leakage alone. The first layout, without MN4 and MN5, drew 28.6 uA to 59.4 uA with VDD off in a full sign-off run, as the study section below explains.
+
+Against the kit's level shifter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ls_compare bench (``src/efras/ls_compare.py``) runs LSUP_X1 and the kit's sg13g2_LevelUp side by side from the same input, a 50 ps edge at VDD, each with 10 fF on its output and its own VDD and VDDH sources, at the corner's supplies and temperature. sg13g2_LevelUp comes from the kit's CDL of sg13g2_io. Its substrate node is joined to its VSS and its substrate tie is dropped, since LVS treats such ties as wires. Delay is from A at half swing to the output at half swing. Energy per transition is the energy drawn from VDD and VDDH over 20 ns after each edge, load included. The kit cell draws no boundary, so its area is the box around its Activ, GatPoly and Metal1.
+
+``make test`` runs the bench on the extracted LSUP_X1 with ``signoff sim signoff/efras.toml ls_compare --corner tt`` and ``--corner ss_hot``, and prints the figures. The table gives that run on 2026-12-20, and in parentheses the same command with ``--schematic``, so that the two schematics can be compared as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - LSUP_X1, tt
+     - sg13g2_LevelUp, tt
+     - LSUP_X1, ss_hot
+     - sg13g2_LevelUp, ss_hot
+   * - Area
+     - 72.6 um2
+     - 66.0 um2
+     - 72.6 um2
+     - 66.0 um2
+   * - Rising delay
+     - 501 ps (408 ps)
+     - 541 ps
+     - 1007 ps (797 ps)
+     - 1323 ps
+   * - Falling delay
+     - 926 ps (728 ps)
+     - 632 ps
+     - 1662 ps (1271 ps)
+     - 1249 ps
+   * - Energy, rising output
+     - 214 fJ (187 fJ)
+     - 438 fJ
+     - 182 fJ (157 fJ)
+     - 434 fJ
+   * - Energy, falling output
+     - 146 fJ (106 fJ)
+     - 360 fJ
+     - 120 fJ (86 fJ)
+     - 301 fJ
+   * - Peak VDDH current
+     - 183 uA (200 uA)
+     - 380 uA
+     - 92 uA (105 uA)
+     - 191 uA
+   * - Input capacitance
+     - 15.4 fF (11.4 fF)
+     - 20.2 fF
+     - 14.6 fF (10.5 fF)
+     - 19.1 fF
+   * - Leakage from VDD, A low and high
+     - 0.011 and 0.023 nA
+     - 0.180 and 0.171 nA
+     - 0.036 and 0.167 nA
+     - 0.713 and 1.761 nA
+   * - Leakage from VDDH, A low and high
+     - 0.0003 and 0.0002 nA
+     - 0.0013 and 0.0007 nA
+     - 0.032 and 0.018 nA
+     - 0.092 and 0.041 nA
+
+The kit cell is its schematic without wiring, so compare the figures in parentheses with it. LSUP_X1 takes less than half the energy per transition and about half the input capacitance, because its input inverter is at the contacted minimum where the kit's is 2.75 um and 4.75 um wide, and its pull-downs are 1.00 um against 1.90 um. Its falling edge is the slower one because the latch PMOS that lifts Q_N is 1.00 um long, where the kit's are 0.45 um. The leakage figures are at the corner's temperature (27 C at tt).
+
 Cross-checks of the bench figures
 ---------------------------------
 
@@ -94,6 +240,41 @@ Every kind of figure the benches print is compared at one point with a second si
      - 1.119 nA
      - 1.119 nA
      - operating point with A at VDDH, current read at the VSS return
+   * - LSUP_X1_rise
+     - ss_hot, -40 C, VDD 1.08 V, VDDH 3.6 V
+     - 1.0149 ns
+     - 1.0150 ns
+     - transient at a 2 ps step with 100 ps edges at other times, each crossing found on its own and subtracted
+   * - LSUP_X1_fall
+     - same
+     - 1.4221 ns
+     - 1.4223 ns
+     - same transient
+   * - LSUP_X1_leak_vdd_high
+     - tt, 125 C
+     - 1.2124 nA
+     - 1.2124 nA
+     - operating point with A at VDD, in place of the bench's two-point DC sweep
+   * - LSUP_X1_leak_vddh_low
+     - tt, 125 C
+     - 0.1012 nA
+     - 0.1012 nA
+     - operating point with A at 0
+   * - LSUP_X1_vddh_first_high_peak
+     - tt, 125 C
+     - 0.7441
+     - 0.7397
+     - one power-up case beside a switching cell, at a 20 ps step, each peak taken with ``vecmax`` over the whole current vector
+   * - LSUP_X1_vddh_first_high_held
+     - tt, 125 C
+     - 0.1472 nA
+     - 0.1472 nA
+     - same run, current read while VDD is off
+   * - LSUP_X1_vddh_first_high_state
+     - tt, 125 C
+     - 1
+     - 1
+     - same run, X judged before the second cell switches. Judged against the opposite level, it gives 0
    * - SABL_AND2_charge_share, CRSABL_AND2_charge_share
      - ss_hot, -40 C
      - 1 and 1
@@ -115,7 +296,7 @@ Every kind of figure the benches print is compared at one point with a second si
      - 1.3792
      - four transients, each after an evaluation of the other output, with 30 ps edges and the inputs settled 2 ns before CLK, each crossing found on its own
 
-The figures were printed by ``pytest -s tests/test_bench_crosscheck.py`` after the same ``make test`` run. The test also runs ``tests/cases/crosscheck_ls_switch_other_edge.sp``, a copy of the ls_switch deck that takes each delay on the opposite edge of A. It gave 1.1256 ns for the rise and 0.1630 ns for the fall, and the test passes only because neither agrees with the bench.
+The figures were printed by ``pytest -s tests/test_bench_crosscheck.py`` after the same ``make test`` run. The test also runs ``tests/cases/crosscheck_ls_switch_other_edge.sp``, a copy of the ls_switch deck that takes each delay on the opposite edge of A. It gave 1.1256 ns for the rise and 0.1630 ns for the fall, and the test passes only because neither agrees with the bench. The LSUP_X1 figures were printed the same way after the ``make test`` run of 2026-12-20, and its deck takes each delay on the opposite edge too, giving 1.4223 ns for the rise and 1.0150 ns for the fall, which the test must also see disagree.
 
 Schematic study of SABL_AND2 and CRSABL_AND2
 ---------------------------------------------
@@ -190,7 +371,7 @@ CLK to output delay is taken from CLK at half swing to the rising output at half
 
 The tt and ss_hot limits are the rows ``delay_ratio_tt`` and ``delay_ratio_ss_hot`` of ``signoff/efras.toml``. The other five apply when ``make corners`` is written.
 
-CRSABL_AND2 equalises its sense nodes through one PMOS whose overdrive vanishes as they approach VDD - |Vtp|, so equalisation is slow at low VDD and cold. The table gives what is left after 25 ns of precharge that follows an evaluation, and the precharge level of SENSE_Y.
+CRSABL_AND2 equalises its sense nodes through one PMOS whose overdrive vanishes as they approach VDD less the PMOS threshold, so equalisation is slow at low VDD and cold. The table gives what is left after 25 ns of precharge that follows an evaluation, and the precharge level of SENSE_Y.
 
 .. list-table::
    :header-rows: 1
@@ -324,3 +505,83 @@ The charge_share bench replays the worst case of section 2.5 of the paper for bo
 Two layout changes came from this bench. In the first CRSABL_AND2 layout, W carried more than twice its present wiring, partly along the FEEDBACK track. At ss_hot and -40 C, with B_N 25 ns after A, the charge W took from TAIL_Y tipped the sense amplifier far enough that neither output rose, so W is now a 1.5 um run of about 0.5 fF. In the first SABL_AND2 layout, W ran next to the TAIL_Y track, and the tail's rise at the start of precharge coupled W above 50 mV at tt and 125 C. A free track now separates them.
 
 The feedback_open fault ties M1's gate of CRSABL_AND2 to VDD, which the paper shows failing at 0.18 um and 1.8 V. On this layout the patched gate still passes the charge_share row at all four points, so the fault is not caught and stands in ``signoff/pending`` with that case. A likely reason, not yet shown by a simulation of its own, is that at 1.08 V to 1.2 V the sense NMOS sit near threshold at the CRSABL precharge levels, so joining the two tails through M1 spreads the charge W takes over both sides instead of tipping the latch within the bench's longest gap.
+
+Schematic study of LSUP_X1
+--------------------------
+
+LSUP_X1's thick-oxide pull-downs see only VDD on their gates and must overpower a latch PMOS that sees the full VDDH, so the study sizes them with VDD at its lowest and VDDH at its highest. It runs the schematic with the kit's corner models at every process corner (tt, ss, ff, sf and fs) at -40 C, 125 C and 150 C, with VDDH 3.6 V and 10 fF on X. A run passes when X reaches 90% of VDDH within 5 ns of A rising through half swing, and 10% of VDDH within 5 ns of A falling. You repeat it with ``python -m efras.ls_study``, which makes 825 ngspice runs in under 3 minutes on 8 cores and writes ``build/ls_study/ls_study.md``. The tables below come from that command, run on 2026-12-20 on the committed schematic.
+
+The sweep takes the pull-down width from 0.50 um to 3.00 um and the latch PMOS length from 0.45 um to 1.00 um, at VDD 1.08 V and at 0.97 V, which is 10% below the lowest VDD and gives the margin that review finding R10 asks for. The committed set is the narrowest pull-down, then the shortest latch, that passes at every point at both voltages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-down width
+     - Latch length
+     - Worst time at 1.08 V
+     - Worst time at 0.97 V
+     - Points that fail at 0.97 V
+   * - 0.50 um
+     - 1.00 um
+     - 1.72 ns
+     - fails
+     - ss and sf at -40 C
+   * - 0.75 um
+     - 1.00 um
+     - 1.58 ns
+     - fails
+     - ss at -40 C
+   * - 1.00 um
+     - 0.60 um
+     - 1.28 ns
+     - fails
+     - ss and sf at -40 C
+   * - 1.00 um (committed)
+     - 1.00 um
+     - 1.50 ns
+     - 1.99 ns
+     - none
+   * - 1.50 um
+     - 0.60 um
+     - 1.19 ns
+     - 1.65 ns
+     - none
+   * - 2.00 um
+     - 0.45 um
+     - 1.10 ns
+     - 1.51 ns
+     - none
+
+Every other set of the sweep fails at more points or is wider. The margin of the committed set is the distance from 1.08 V down to the lowest VDD at which it still switches within 5 ns, searched in 20 mV steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - -40 C
+     - 125 C
+     - 150 C
+   * - tt
+     - 180 mV
+     - 240 mV
+     - 240 mV
+   * - ss
+     - 140 mV
+     - 180 mV
+     - 200 mV
+   * - ff
+     - 240 mV
+     - 300 mV
+     - 300 mV
+   * - sf
+     - 140 mV
+     - 200 mV
+     - 200 mV
+   * - fs
+     - 220 mV
+     - 280 mV
+     - 280 mV
+
+The hardest points are ss and sf at -40 C, not sf at 125 C as review finding R10 expected from the current ratio at one operating point. The cold thick-oxide NMOS loses more of its drive at 1.08 V than the PMOS does at 3.6 V.
+
+Two thick-oxide NMOS (MN4 and MN5, 0.30/0.45 um) join each latch node to the input of its own polarity while the other node is high. They were added after extraction of the first layout, which had 2.00 um pull-downs and no such devices. With VDDH up and VDD off, A and A_N are both low, so neither pull-down conducts, and the latch node that ends low floats. In a full sign-off run of that layout, the ls_powerup rows ``LSUP_X1_vddh_first_low_held`` and ``LSUP_X1_vddh_first_high_held`` read 28.6 uA to 59.4 uA at tt and ss_hot, and a transient of its extracted netlist showed Q_N held near 1.5 V with X part way up, so the output inverter conducted. With MN4 and MN5 the low node follows A or A_N to about 0 V, so the held current is leakage alone. The two devices also help each edge, since the node that must rise is first pulled up to VDD through its keeper. The study above includes them, and they let the pull-downs shrink from 2.00 um to 1.00 um.

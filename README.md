@@ -10,23 +10,29 @@ Every cell is double height (7.56 um, two CoreSite rows of sg13g2_stdcell) with 
 |---|---|---|---|
 | ISOLO_X1 | X = A & !ISO, no DC current from a floating A while ISO is high | VDD, VSS | layout, schematic, LEF, functional Verilog |
 | LSDN_X1 | X = A, 3.3 V input, 1.2 V output | VDD, VSS | layout, schematic, LEF, functional Verilog |
+| LSUP_X1 | X = A, 1.2 V input, 3.3 V output | VDD, VDDH, VSS | layout, schematic, LEF, functional Verilog |
 | SABL_AND2 | Y = CLK & A & B, Y_N = CLK & (B_N \| A_N & B), dual-rail domino | VDD, VSS | layout, schematic, LEF, functional Verilog |
 | CRSABL_AND2 | as SABL_AND2, with charge recycling | VDD, VSS | layout, schematic, LEF, functional Verilog |
 
-The other cells of the design (LSUP_X1, LSUP_X4, the XOR2 gates, CRSABL_AND2_EN, TAP and fill) are not built yet. Each stands in `signoff/pending` with its reason.
+The other cells of the design (LSUP_X4, the XOR2 gates, CRSABL_AND2_EN, TAP and fill) are not built yet. Each stands in `signoff/pending` with its reason.
 
-| Pin | ISOLO_X1 | LSDN_X1 |
-|---|---|---|
-| A | input, 1.2 V | input, swings 0 to VDDH (3.3 V) |
-| ISO | input, clamps X low while high | |
-| X | output | output |
-| VDD, VSS | rails | rails |
+| Pin | ISOLO_X1 | LSDN_X1 | LSUP_X1 |
+|---|---|---|---|
+| A | input, 1.2 V | input, swings 0 to VDDH (3.3 V) | input, 1.2 V |
+| ISO | input, clamps X low while high | | |
+| X | output | output, 1.2 V | output, swings 0 to VDDH |
+| VDD, VSS | rails | rails | rails |
+| VDDH | | | vertical Metal2 strap across the cell |
+
+LSUP_X1 switches within 5 ns with VDD at 0.97 V and VDDH at 3.6 V at every process corner from -40 C to 150 C, in its schematic study and on the extracted cell (specification results, LSUP_X1). With VDD off it draws only leakage from VDDH. It has a one-page note in `doc/cells/`.
 
 The two AND2 gates take A, A_N, B, B_N and CLK and drive Y and Y_N. Both outputs are low while CLK is low, and exactly one rises while CLK is high once its inputs have arrived. Their inputs must be low during precharge and monotonic during evaluation, as in any domino stage, and CRSABL_AND2 is specified at a clock of at most 20 MHz. Each has a one-page note in `doc/cells/`.
 
 ## Using the library
 
 You place the cells with OpenROAD on the kit's CoreSite rows. Make the floorplan with `initialize_floorplan -site CoreSite -additional_sites DoubleHeightSite` (in ORFS, `ADDITIONAL_SITES = DoubleHeightSite`) and read `lef/efras_site.lef` before the cell LEFs. A cell must sit on an even row, in orientation R0 or MX, so that both outer rails are VSS.
+
+LSUP_X1 takes VDDH on a vertical Metal2 strap 0.60 um wide across its full height, at the x offset its LEF gives. It is the only Metal2 in the library. You bring VDDH to the strap from above with a Via2 and Via3 stack, and keep other Metal2 off it.
 
 | View | Path |
 |---|---|
@@ -42,7 +48,7 @@ You need the kit at `$PDK_ROOT/ihp-sg13g2`, Magic, ngspice and KLayout on your P
 
 ```
 make        # build every cell through Magic and run the whole sign-off
-make test   # what CI runs: the above, then pytest, then the open items
+make test   # what CI runs: the above, the LSUP_X1 comparison bench, pytest, then the open items
 ```
 
 The first run makes a Python environment in `build/venv` with the packages the project imports (klayout from PyPI and pytest). `make views` rewrites the committed Tcl and LEF after you change a generator, and `make extract` writes the extracted netlists to `build/extracted/`.
@@ -55,7 +61,7 @@ The specification's limits and the CI corners are in `signoff/efras.limits.toml`
 
 | Path | Content |
 |---|---|
-| `src/efras/` | kit readers, layout generators, Magic runner, schematic study (`python -m efras.study`), bench cross-checks |
+| `src/efras/` | kit readers, layout generators, Magic runner, schematic studies (`python -m efras.study` for the AND2 gates, `python -m efras.ls_study` for LSUP_X1), the LSUP_X1 comparison bench, bench cross-checks |
 | `cells/NAME/` | committed views of each cell |
 | `lef/` | the DoubleHeightSite LEF |
 | `benches/` | ngspice benches of the specification |
