@@ -40,7 +40,7 @@ signoff: cells
 
 # LSUP_X1 beside the kit's sg13g2_LevelUp at both CI corners; the bench has no rows, so signoff run skips it
 compare: cells
-	for corner in tt ss_hot; do signoff sim $(CONFIG) ls_compare --corner $$corner || exit 1; done
+	time { for corner in tt ss_hot; do signoff sim $(CONFIG) ls_compare --corner $$corner || exit 1; done; }
 
 pytest: $(PYTHON)
 	time $(PYTHON) -m pytest -q tests

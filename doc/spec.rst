@@ -137,7 +137,7 @@ With VDDH up and VDD off, VDDH draws at most 0.147 nA (tt, 125 C). While VDD is 
 Against the kit's level shifter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ls_compare bench (``src/efras/ls_compare.py``) runs LSUP_X1 and the kit's sg13g2_LevelUp side by side from the same input, a 50 ps edge at VDD, each with 10 fF on its output and its own VDD and VDDH sources, at the corner's supplies and temperature. sg13g2_LevelUp comes from the kit's CDL of sg13g2_io. Its substrate node is joined to its VSS and its substrate tie is dropped, since LVS treats such ties as wires. Delay is from A at half swing to the output at half swing. Energy per transition is the energy drawn from VDD and VDDH over 20 ns after each edge, load included. The kit cell draws no boundary, so its area is the box around its Activ, GatPoly and Metal1.
+The ls_compare bench (``src/efras/ls_compare.py``) runs LSUP_X1 and the kit's sg13g2_LevelUp side by side from the same input, a 50 ps edge at VDD, each with 10 fF on its output and its own VDD and VDDH sources, at the corner's supplies and temperature. sg13g2_LevelUp comes from the kit's CDL of sg13g2_io. Its substrate node is joined to its VSS and its substrate tie is dropped, since LVS treats such ties as wires. Delay is from A at half swing to the output at half swing. Energy per transition is the energy drawn from VDD and VDDH over 20 ns after each edge, load included. Input capacitance is the charge drawn from A's source over the rising edge, divided by VDD, so it includes the charge that MN5 passes from A to Q. The kit cell draws no boundary, so its area is the box around its Activ, GatPoly and Metal1.
 
 ``make test`` runs the bench on the extracted LSUP_X1 with ``signoff sim signoff/efras.toml ls_compare --corner tt`` and ``--corner ss_hot``, and prints the figures. The table gives that run on 2026-12-20, and in parentheses the same command with ``--schematic``, so that the two schematics can be compared as well.
 

@@ -25,7 +25,8 @@ COLD = "ss_hot temp=-40"
 
 GATES = ("SABL_AND2", "CRSABL_AND2")
 
-# LSUP_X1 power-up with VDDH first and A high, the case that flips the latch as VDD comes up, where leakage is largest
+# LSUP_X1 power-up at 125 C, where the VDDH current while VDD is off is largest; the case with VDDH first and
+# A high flips the latch of the extracted cell as VDD comes up
 POWER_UP = "tt temp=125"
 
 # One point for each kind of figure the benches print: deck, cells, printed figure, row, point
