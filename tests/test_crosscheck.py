@@ -70,7 +70,15 @@ def test_printed_figures_are_read():
     assert printed_figures(output) == {"mid_mv": 300.0}
 
 
+def test_measure_qualifiers_are_dropped():
+    output = ("rise_s      =  5.839219e-10 targ=  5.608922e-09 trig=  5.025000e-09\n"
+              "energy_j=   1.86897e-13 from=  5.00000e-09 to=  2.50000e-08\n"
+              "peak_a =  1.141897e-04 at=  5.612500e-09\n")
+    assert printed_figures(output) == {"rise_s": 5.839219e-10, "energy_j": 1.86897e-13, "peak_a": 1.141897e-04}
+
+
 @pytest.mark.parametrize("output", [
+    "rise_s = 5.8e-1x0 targ= 5.6e-09 trig= 5.0e-09\n",
     "mid_mv = nan\n",
     "mid_mv = 3.0e+02V\n",
     "mid_mv = 1.0\nmid_mv = 2.0\n",

@@ -5,11 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from efras.crosscheck import CrossCheckError
+from efras.crosscheck import CrossCheckError, write_spiceinit
 from efras.kit import kit_root
 from efras.ls_compare import (CELLS, FIGURES, KIT_CDL, KIT_CELL, KIT_GDS, CompareError, compare_figures, footprint_um2,
-                              kit_subcircuit, leakage_deck, lef_area_um2, read_output, run_ngspice,
-                              transient_deck, write_spiceinit)
+                              kit_subcircuit, leakage_deck, lef_area_um2, run_both, transient_deck)
 
 KIT_TEXT = """\
 .SUBCKT sg13g2_LevelUp i iovdd o vdd vss
@@ -89,7 +88,8 @@ def switching_figures(**changes):
 
 
 def leakage_figures():
-    return {f"{key}_leak_{state}_na": 0.1 for key in CELLS for state in ("vdd_low", "vdd_high", "vddh_low", "vddh_high")}
+    states = ("vdd_low", "vdd_high", "vddh_low", "vddh_high")
+    return {f"{key}_leak_{state}_na": 0.1 for key in CELLS for state in states}
 
 
 AREAS = {"lsup_x1": 72.576, "levelup": 65.988}
@@ -113,20 +113,6 @@ def test_missing_figure_fails():
     del figures["levelup_input_c"]
     with pytest.raises(CrossCheckError, match="levelup_input_c"):
         compare_figures(figures, leakage_figures(), AREAS)
-
-
-def test_qualified_output_lines_are_read():
-    output = ("lsup_x1_rise_s      =  5.839219e-10 targ=  5.608922e-09 trig=  5.025000e-09\n"
-              "lsup_x1_energy_rise_j=   1.86897e-13 from=  5.00000e-09 to=  2.50000e-08\n"
-              "lsup_x1_peak_vddh_a =  1.141897e-04 at=  5.612500e-09\n")
-    figures = read_output(output, "test")
-    assert figures == {"lsup_x1_rise_s": 5.839219e-10, "lsup_x1_energy_rise_j": 1.86897e-13,
-                       "lsup_x1_peak_vddh_a": 1.141897e-04}
-
-
-def test_garbled_output_fails():
-    with pytest.raises(CrossCheckError):
-        read_output("lsup_x1_rise_s = 5.8e-1x0 targ= 5.6e-09 trig= 5.0e-09\n", "test")
 
 
 # Hand calculation
@@ -163,8 +149,8 @@ def test_energy_delay_and_input_match_hand_calculation(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(stand_in("LSUP_X1", "a x vdd vddh vss") + stand_in(KIT_CELL, "a vddh x vdd vss"))
     write_spiceinit(tmp_path, kit_root())
-    switching = run_ngspice(tmp_path, "switching", transient_deck(), header, [cells])
-    leakage = run_ngspice(tmp_path, "leakage", leakage_deck(), header, [cells])
+    switching = run_both(tmp_path, "switching", transient_deck(), header, [cells])
+    leakage = run_both(tmp_path, "leakage", leakage_deck(), header, [cells])
     figures = compare_figures(switching, leakage, AREAS)
 
     for key in CELLS:

@@ -41,7 +41,8 @@ def test_committed_size_reads_schematic():
 
 
 def test_unequal_pull_downs_fail():
-    text = SCHEMATIC.read_text().replace("MN2 Q A_N VSS VSS sg13_hv_nmos w=1.00u", "MN2 Q A_N VSS VSS sg13_hv_nmos w=1.10u")
+    text = SCHEMATIC.read_text().replace("MN2 Q A_N VSS VSS sg13_hv_nmos w=1.00u",
+                                         "MN2 Q A_N VSS VSS sg13_hv_nmos w=1.10u")
     with pytest.raises(StudyError, match="differ"):
         committed_size(text)
 

@@ -11,7 +11,9 @@ from pathlib import Path
 MODEL_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib")
 RUN_TIMEOUT_SECONDS = 300
 
-PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# A crossing measure prints 'targ= trig=' after its value, an integral 'from= to=' and a peak 'at='
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)"
+                     r"(?:\s+targ=\s*\S+\s+trig=\s*\S+|\s+from=\s*\S+\s+to=\s*\S+|\s+at=\s*\S+)?\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|\bfailed!|\bnot available\b|\binvalid\b", re.I)
 
 
@@ -95,18 +97,22 @@ def conditions(where, corners):
     return Conditions(process=corner["process"], temp=temp, params=params)
 
 
+def write_spiceinit(folder, kit_root):
+    """One-thread .spiceinit that loads the kit's compiled models."""
+    osdi = sorted((Path(kit_root) / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not osdi:
+        raise CrossCheckError(f"kit has no compiled models under {kit_root}/libs.tech/ngspice/osdi")
+    init = ["set num_threads=1"] + [f"osdi '{path}'" for path in osdi]
+    (Path(folder) / ".spiceinit").write_text("\n".join(init) + "\n")
+
+
 def write_run(folder, kit_root, title, deck_body, netlists, point):
     """Deck with the kit's corner models and the cells' netlists, and a one-thread .spiceinit."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     models = Path(kit_root) / "libs.tech/ngspice/models"
-    osdi = sorted((Path(kit_root) / "libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not osdi:
-        raise CrossCheckError(f"kit has no compiled models under {kit_root}/libs.tech/ngspice/osdi")
+    write_spiceinit(folder, kit_root)
 
-    # Write the simulator start-up file
-    init = ["set num_threads=1"] + [f"osdi '{path}'" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
     # Put the corner ahead of the deck's own lines
     lines = [title]
@@ -132,18 +138,24 @@ def run_deck(deck_path, netlists, point, folder, kit_root, timeout=RUN_TIMEOUT_S
         raise CrossCheckError(f"deck missing: {deck_path}")
     title, _, body = deck_path.read_text().partition("\n")
     deck = write_run(folder, kit_root, title, body, netlists, point)
+    return printed_figures(run_ngspice(deck, timeout), deck_path.name)
+
+
+def run_ngspice(deck, timeout=RUN_TIMEOUT_SECONDS):
+    """Run a written deck in its own folder, keep its output beside it as NAME.out, and return that output."""
+    deck = Path(deck)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
                                 text=True, timeout=timeout)
     except FileNotFoundError:
         raise CrossCheckError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise CrossCheckError(f"{deck_path.name} did not finish in {timeout} s") from None
+        raise CrossCheckError(f"{deck.name} did not finish in {timeout} s") from None
     output = result.stdout + result.stderr
-    (deck.parent / "run.out").write_text(output)
+    deck.with_suffix(".out").write_text(output)
     if result.returncode != 0:
-        raise CrossCheckError(f"ngspice exited with {result.returncode} on {deck_path.name}")
-    return printed_figures(output, deck_path.name)
+        raise CrossCheckError(f"ngspice exited with {result.returncode} on {deck.name}")
+    return output
 
 
 def printed_figures(output, source="ngspice output"):

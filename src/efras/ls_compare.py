@@ -3,11 +3,10 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from .crosscheck import CrossCheckError, figure, printed_figures
+from .crosscheck import CrossCheckError, figure, printed_figures, run_ngspice, write_spiceinit
 from .kit import KitError, kit_root
 
 CELL = "LSUP_X1"
@@ -28,7 +27,6 @@ FALL_AT = 25.0
 EDGE = 0.05
 STOP = 45.0
 LOAD = "10f"
-RUN_TIMEOUT_SECONDS = 300
 
 # Both cells' figures, by the name each is printed under
 CELLS = {"lsup_x1": CELL, "levelup": KIT_CELL}
@@ -123,7 +121,8 @@ def _sources(input_up, input_kit):
 def transient_deck():
     edge = f"pwl(0 0 {RISE_AT}n 0 {RISE_AT + EDGE}n {{vdd}} {FALL_AT}n {{vdd}} {FALL_AT + EDGE}n 0)"
     lines = [f"{CELL} and {KIT_CELL} switching", "", "* drive each cell from its own sources",
-             *_sources(edge, f"va_kit a_kit 0 {edge}"), "", *_instances(), f"cload_up x_up 0 {LOAD}", f"cload_kit x_kit 0 {LOAD}", "",
+             *_sources(edge, f"va_kit a_kit 0 {edge}"), "", *_instances(),
+             f"cload_up x_up 0 {LOAD}", f"cload_kit x_kit 0 {LOAD}", "",
              f".tran 5p {STOP}n", ""]
     for key, side in (("lsup_x1", "up"), ("levelup", "kit")):
         power = f"-(i(vsup_{side})*vdd + i(vhigh_{side})*vddh)"
@@ -153,15 +152,6 @@ def leakage_deck():
 
 # Figures
 
-# A crossing prints 'targ= trig=', an integral 'from= to=' and a peak 'at=' after its value
-QUALIFIED = re.compile(r"^(\s*\w+\s*=\s*\S+)\s+(?:targ=\s*\S+\s+trig=\s*\S+|from=\s*\S+\s+to=\s*\S+|at=\s*\S+)\s*$",
-                       re.I)
-
-
-def read_output(output, source):
-    return printed_figures("\n".join(QUALIFIED.sub(r"\1", line) for line in output.splitlines()), source)
-
-
 def compare_figures(switching, leakage, areas):
     """Printed figures of both cells in the units their names carry; every delay and energy must be positive."""
     figures = {}
@@ -189,31 +179,13 @@ def compare_figures(switching, leakage, areas):
 
 # Runs
 
-def write_spiceinit(folder, kit):
-    osdi = sorted((Path(kit) / "libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not osdi:
-        raise CompareError(f"kit has no compiled models under {kit}/libs.tech/ngspice/osdi")
-    (Path(folder) / ".spiceinit").write_text("\n".join(["set num_threads=1", *[f"osdi '{path}'" for path in osdi]])
-                                              + "\n")
-
-
-def run_ngspice(folder, name, text, header, netlists):
+def run_both(folder, name, text, header, netlists):
+    """Write a deck that includes the corner's header and the netlists, run it and return its figures."""
     title, _, body = text.partition("\n")
     includes = [f".include {Path(path).resolve()}" for path in [header, *netlists]]
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join([title, *includes, body]))
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=RUN_TIMEOUT_SECONDS)
-    except FileNotFoundError:
-        raise CompareError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CompareError(f"{name} did not finish in {RUN_TIMEOUT_SECONDS} s") from None
-    output = result.stdout + result.stderr
-    (Path(folder) / f"{name}.out").write_text(output)
-    if result.returncode != 0:
-        raise CompareError(f"ngspice exited with {result.returncode} on {name}")
-    return read_output(output, name)
+    return printed_figures(run_ngspice(deck), name)
 
 
 def environment(name):
@@ -244,8 +216,8 @@ def main():
 
         # Run both decks
         write_spiceinit(folder, kit)
-        switching = run_ngspice(folder, "switching", transient_deck(), header, [netlist, kit_netlist])
-        leakage = run_ngspice(folder, "leakage", leakage_deck(), header, [netlist, kit_netlist])
+        switching = run_both(folder, "switching", transient_deck(), header, [netlist, kit_netlist])
+        leakage = run_both(folder, "leakage", leakage_deck(), header, [netlist, kit_netlist])
         figures = compare_figures(switching, leakage, areas)
     except (CompareError, CrossCheckError, KitError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -4,14 +4,13 @@ import argparse
 import itertools
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from .crosscheck import Conditions, CrossCheckError, figure, printed_figures, write_run
+from .crosscheck import Conditions, CrossCheckError, figure, printed_figures, run_ngspice, write_run
 from .kit import KitError, kit_root
 
 CELL = "LSUP_X1"
@@ -46,8 +45,6 @@ LOW_SHARE = 0.1
 CROSSINGS = ("rise_s", "fall_s")
 MEASURE_FAILED = (re.compile(r"^\s*Error:\s*measure\s+(\w+)\s", re.I),
                   re.compile(r"^\s*\.meas\w*\s+tran\s+(\w+)\s.*\bfailed!\s*$", re.I))
-TRIGGERED = re.compile(r"^(\s*\w+\s*=\s*\S+)\s+targ=\s*\S+\s+trig=\s*\S+\s*$", re.I)
-RUN_TIMEOUT_SECONDS = 300
 
 # Size label of runs on an extracted netlist, whose sizes are the layout's
 EXTRACTED = ("extracted", "layout")
@@ -153,8 +150,7 @@ def study_figures(output, source="ngspice output"):
         failed = [match for match in (pattern.match(line) for pattern in MEASURE_FAILED) if match]
         if failed and failed[0].group(1).lower() in CROSSINGS:
             continue
-        timed = TRIGGERED.match(line)
-        kept.append(timed.group(1) if timed else line)
+        kept.append(line)
     return printed_figures("\n".join(kept), source)
 
 
@@ -294,17 +290,7 @@ def simulate(run, out, netlist_text, kit):
     conditions = Conditions(run.point.process, run.point.temp, {"vdd": float(run.vdd), "vddh": float(VDDH)})
     title, _, body = study_deck().partition("\n")
     deck = write_run(folder, kit, title, body, [netlist], conditions)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=RUN_TIMEOUT_SECONDS)
-    except FileNotFoundError:
-        raise StudyError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"{run.label} did not finish in {RUN_TIMEOUT_SECONDS} s") from None
-    output = result.stdout + result.stderr
-    (folder / "run.out").write_text(output)
-    if result.returncode != 0:
-        raise StudyError(f"ngspice exited with {result.returncode}")
+    output = run_ngspice(deck)
     return switching_result(study_figures(output, run.label), float(VDDH), run.label)
 
 
