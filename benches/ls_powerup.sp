@@ -49,9 +49,8 @@ cload_on x_on 0 10f
 .meas tran LSUP_X1_vdd_first_low_peak_ratio param='LSUP_X1_vdd_first_low_peak_ua/LSUP_X1_switching_peak_ua'
 .meas tran LSUP_X1_vdd_first_high_peak_ratio param='LSUP_X1_vdd_first_high_peak_ua/LSUP_X1_switching_peak_ua'
 
-* VDDH current while VDD is still off
-.meas tran LSUP_X1_vddh_first_low_held_na find par('-1e9*i(vhigh_hl)') at=450n
-.meas tran LSUP_X1_vddh_first_high_held_na find par('-1e9*i(vhigh_hh)') at=450n
+* VDDH current while VDD is still off, where A is low in both VDDH-first cases
+.meas tran LSUP_X1_vdd_off_held_na find par('-1e9*i(vhigh_hl)') at=450n
 
 * final state of X once both supplies are up: 1 when X is at the rail that A asks for
 .meas tran x_hl_end find v(x_hl) at=950n

@@ -265,7 +265,7 @@ Every kind of figure the benches print is compared at one point with a second si
      - 0.7441
      - 0.7397
      - one power-up case beside a switching cell, at a 20 ps step, each peak taken with ``vecmax`` over the whole current vector
-   * - LSUP_X1_vddh_first_high_held
+   * - LSUP_X1_vdd_off_held
      - tt, 125 C
      - 0.1472 nA
      - 0.1472 nA
@@ -584,4 +584,4 @@ Every other set of the sweep fails at more points or is wider. The margin of the
 
 The hardest points are ss and sf at -40 C, not sf at 125 C as review finding R10 expected from the current ratio at one operating point. The cold thick-oxide NMOS loses more of its drive at 1.08 V than the PMOS does at 3.6 V.
 
-Two thick-oxide NMOS (MN4 and MN5, 0.30/0.45 um) join each latch node to the input of its own polarity while the other node is high. They were added after extraction of the first layout, which had 2.00 um pull-downs and no such devices. With VDDH up and VDD off, A and A_N are both low, so neither pull-down conducts, and the latch node that ends low floats. In a full sign-off run of that layout, the ls_powerup rows ``LSUP_X1_vddh_first_low_held`` and ``LSUP_X1_vddh_first_high_held`` read 28.6 uA to 59.4 uA at tt and ss_hot, and a transient of its extracted netlist showed Q_N held near 1.5 V with X part way up, so the output inverter conducted. With MN4 and MN5 the low node follows A or A_N to about 0 V, so the held current is leakage alone. The two devices also help each edge, since the node that must rise is first pulled up to VDD through its keeper. The study above includes them, and they let the pull-downs shrink from 2.00 um to 1.00 um.
+Two thick-oxide NMOS (MN4 and MN5, 0.30/0.45 um) join each latch node to the input of its own polarity while the other node is high. They were added after extraction of the first layout, which had 2.00 um pull-downs and no such devices. With VDDH up and VDD off, A and A_N are both low, so neither pull-down conducts, and the latch node that ends low floats. In a full sign-off run of that layout, the ls_powerup rows of the VDDH current while VDD is off read 28.6 uA to 59.4 uA at tt and ss_hot, and a transient of its extracted netlist showed Q_N held near 1.5 V with X part way up, so the output inverter conducted. With MN4 and MN5 the low node follows A or A_N to about 0 V, so the held current is leakage alone. The two devices also help each edge, since the node that must rise is first pulled up to VDD through its keeper. The study above includes them, and they let the pull-downs shrink from 2.00 um to 1.00 um.

@@ -24,8 +24,8 @@ run
 
 * read the VDDH current while VDD is still off
 meas tran held find i(vhigh) at=450n
-let LSUP_X1_vddh_first_high_held_na = -1e9*held
-print LSUP_X1_vddh_first_high_held_na
+let LSUP_X1_vdd_off_held_na = -1e9*held
+print LSUP_X1_vdd_off_held_na
 
 * take the peak of each whole VDDH current vector; the second cell's supplies never ramp
 let power_up_peak = vecmax(-i(vhigh))
