@@ -41,3 +41,28 @@ def test_internal_labels_sit_on_their_metal(name, kit):
         under = [box for shape, box in cell.shapes if shape == layer and box[0] <= x <= box[2] and box[1] <= y <= box[3]]
         print(f"label: {name} {label} at ({x:.3f}, {y:.3f}) on {len(under)} {layer} shapes")
         assert under, f"{name}: label {label} at ({x:.3f}, {y:.3f}) is on no {layer}"
+
+
+THICK_DIFFUSIONS = ("hvndiff", "hvpdiff", "hvnsd", "hvpsd")
+
+# LSDN_X1 draws its ThickGateOx 0.42 um from its VSS edge. Placed in MX directly below another LSDN_X1 in R0,
+# both oxides face the shared VSS rail 0.84 um apart, under TGO.e. The kit's DRC run on such a stack of two
+# cells flags TGO.e, and signoff's abutment sample does not place that pair. Listed in signoff/pending.
+STACKED_OXIDE_MISSES = {"LSDN_X1"}
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(
+    name in STACKED_OXIDE_MISSES, strict=True, reason="listed miss: oxide under TGO.e / 2 from a VSS edge"))
+    for name in sorted(GENERATORS)])
+def test_thick_oxide_keeps_half_tgo_e_from_horizontal_edges(name, kit):
+    # Cells stack in R0 and MX across a shared VSS rail, so each oxide must keep half the spacing on its own side
+    cell = GENERATORS[name](kit)
+    boxes = [box for layer, box in cell.shapes if layer in THICK_DIFFUSIONS]
+    if not boxes:
+        return
+    oxide_low = min(box[1] for box in boxes) - cell.r("TGO.a")
+    oxide_high = max(box[3] for box in boxes) + cell.r("TGO.a")
+    least = cell.r("TGO.e") / 2
+    print(f"generated: {name} oxide {oxide_low:.3f} um from its bottom edge, {cell.height - oxide_high:.3f} um "
+          f"from its top edge, {least:.3f} um needed")
+    assert oxide_low >= least - 1e-6 and cell.height - oxide_high >= least - 1e-6
