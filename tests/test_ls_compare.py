@@ -1,7 +1,6 @@
 """LSUP_X1 against the kit's level shifter: kit netlist, areas and figures."""
 
 import math
-from pathlib import Path
 
 import pytest
 
@@ -49,6 +48,11 @@ def test_unexpected_or_garbled_kit_line_fails(line):
 
 def test_kit_footprint_is_its_drawn_box():
     assert footprint_um2(kit_root() / KIT_GDS) == pytest.approx(3.51 * (18.65 + 0.15), rel=1e-6)
+
+
+def test_missing_kit_gds_fails(tmp_path):
+    with pytest.raises(CompareError, match="missing"):
+        footprint_um2(tmp_path / "none.gds")
 
 
 def test_missing_footprint_cell_fails():

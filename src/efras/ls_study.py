@@ -430,7 +430,7 @@ def margin_main(args):
     verdict = (f"The extracted cell switches within {LIMIT_NS:g} ns at every point at {MARGIN_VDD} V." if not failing
                else f"The extracted cell does not switch within {LIMIT_NS:g} ns at {MARGIN_VDD} V at "
                     f"{', '.join(failing)}.")
-    report = [f"# Margin of the extracted {CELL}", "", f"Made by `python -m efras.ls_study --extracted NETLIST`.", "",
+    report = [f"# Margin of the extracted {CELL}", "", "Made by `python -m efras.ls_study --extracted NETLIST`.", "",
               f"VDDH {VDDH} V, 10 fF on X, limit {LIMIT_NS:g} ns from A at half swing to X at 90% or 10% of VDDH.",
               "", *margin_table(margins), "", verdict, ""]
     out = Path(args.out)
