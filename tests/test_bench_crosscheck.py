@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from efras.crosscheck import agree, bench_value, conditions, figure, read_corners, read_values, run_deck
+from efras.crosscheck import agree, bench_value, conditions, read_corners, read_values
+from efras.ngspice import figure, run_deck
 from efras.kit import kit_root
 
 REPOSITORY = Path(__file__).resolve().parents[1]

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from efras.crosscheck import CrossCheckError, write_spiceinit
+from efras.ngspice import SimulationError, write_spiceinit
 from efras.kit import kit_root
 from efras.ls_compare import (CELLS, FIGURES, KIT_CDL, KIT_CELL, KIT_GDS, CompareError, compare_figures, footprint_um2,
                               kit_subcircuit, leakage_deck, lef_area_um2, run_both, transient_deck)
@@ -115,7 +115,7 @@ def test_non_positive_delay_or_energy_fails(name, value):
 def test_missing_figure_fails():
     figures = switching_figures()
     del figures["levelup_input_c"]
-    with pytest.raises(CrossCheckError, match="levelup_input_c"):
+    with pytest.raises(SimulationError, match="levelup_input_c"):
         compare_figures(figures, leakage_figures(), AREAS)
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from efras.crosscheck import Conditions, CrossCheckError
+from efras.ngspice import Conditions, SimulationError
 from efras.kit import kit_root
 from efras.ls_study import (EXTRACTED, LIMIT_NS, MARGIN_VDD, RISE_AT, VDD, Run, Point, StudyError, Switching,
                             choose_size, committed_size, extracted_netlist, extracted_runs, lowest_vdd, points,
@@ -77,7 +77,7 @@ def test_switching_just_past_each_level_fails(name, value):
 def test_missing_level_fails(name):
     figures = good_figures()
     del figures[name]
-    with pytest.raises(CrossCheckError, match=name):
+    with pytest.raises(SimulationError, match=name):
         switching_result(figures, VDDH)
 
 
@@ -124,12 +124,12 @@ def test_unreached_crossing_is_left_out():
 
 def test_other_failed_measure_voids_run():
     output = OUTPUT + "Error: measure  x_high  find : out of interval\n"
-    with pytest.raises(CrossCheckError):
+    with pytest.raises(SimulationError):
         study_figures(output)
 
 
 def test_garbled_output_fails():
-    with pytest.raises(CrossCheckError):
+    with pytest.raises(SimulationError):
         study_figures(OUTPUT.replace("3.599999e+00", "3.59.9e+00", 1))
 
 
@@ -202,7 +202,7 @@ def test_missing_extracted_netlist_fails(tmp_path):
 
 def test_study_run_matches_hand_timed_deck(tmp_path):
     """A separate deck with plain crossing measures times the committed cell at sf and -40 C."""
-    from efras.crosscheck import run_deck
+    from efras.ngspice import run_deck
 
     kit = kit_root()
     run = Run(("1.00", "1.00"), Point("sf", -40), VDD)

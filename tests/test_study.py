@@ -4,7 +4,7 @@ from decimal import Decimal
 
 import pytest
 
-from efras.crosscheck import Conditions, CrossCheckError, figure, printed_figures, run_deck
+from efras.ngspice import Conditions, SimulationError, figure, printed_figures, run_deck
 from efras.kit import kit_root
 from efras.study import (ENERGY_SEQUENCE, GROUPS, Run, StudyError, bits, cycle_faults, delay_ratio_limit,
                          delay_result, energy_deck, energy_per_cycle, group_widths, input_sources, largest_offset,
@@ -186,7 +186,7 @@ def test_output_just_past_its_limit_fails(name, value):
 
 def test_missing_delay_figure_fails():
     output = "\n".join(line for line in DELAY_OUTPUT.splitlines() if not line.startswith("crsabl_10_ps"))
-    with pytest.raises(CrossCheckError, match="crsabl_10_ps"):
+    with pytest.raises(SimulationError, match="crsabl_10_ps"):
         delay_result(printed_figures(output))
 
 
@@ -196,18 +196,18 @@ def test_missing_delay_figure_fails():
     " .meas tran crsabl_10_at when v(crsabl_y_n)=0.6 rise=1 from=275n to=300n failed!",
 ])
 def test_garbled_delay_figure_fails(line):
-    with pytest.raises(CrossCheckError):
+    with pytest.raises(SimulationError):
         delay_result(printed_figures(DELAY_OUTPUT + line + "\n"))
 
 
 def test_missing_or_garbled_energy_figure_fails():
     figures = energy_figures(1.2)
     del figures["y_pre_9"]
-    with pytest.raises(CrossCheckError, match="y_pre_9"):
+    with pytest.raises(SimulationError, match="y_pre_9"):
         cycle_faults(figures, 1.2)
-    with pytest.raises(CrossCheckError):
+    with pytest.raises(SimulationError):
         printed_figures("supply_charge = 3.84e-13\ny_min_3 = failed\n")
-    with pytest.raises(CrossCheckError, match="supply_charge"):
+    with pytest.raises(SimulationError, match="supply_charge"):
         figure(printed_figures("y_min_3 = 1.2\n"), "supply_charge")
 
 

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from .crosscheck import CrossCheckError, figure, printed_figures, run_ngspice, write_spiceinit
+from .ngspice import SimulationError, figure, printed_figures, run_ngspice, write_spiceinit
 from .kit import KitError, kit_root
 
 CELL = "LSUP_X1"
@@ -219,7 +219,7 @@ def main():
         switching = run_both(folder, "switching", transient_deck(), header, [netlist, kit_netlist])
         leakage = run_both(folder, "leakage", leakage_deck(), header, [netlist, kit_netlist])
         figures = compare_figures(switching, leakage, areas)
-    except (CompareError, CrossCheckError, KitError, OSError) as error:
+    except (CompareError, SimulationError, KitError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

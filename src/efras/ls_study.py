@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from .crosscheck import Conditions, CrossCheckError, figure, printed_figures, run_ngspice, write_run
+from .ngspice import Conditions, SimulationError, figure, printed_figures, run_ngspice, write_run
 from .kit import KitError, kit_root
 
 CELL = "LSUP_X1"
@@ -302,7 +302,7 @@ def run_all(runs, out, netlist_text, kit, jobs):
             run = futures[future]
             try:
                 results[run] = future.result()
-            except (CrossCheckError, StudyError, OSError) as error:
+            except (SimulationError, StudyError, OSError) as error:
                 for other in futures:
                     other.cancel()
                 raise StudyError(f"{run.label} failed: {error} (run folder {Path(out) / run.folder})") from None
@@ -390,7 +390,7 @@ def main(argv=None):
                 sweep.setdefault(run.size, {}).setdefault(run.point.label, {})[run.vdd] = results[run]
         chosen = choose_size(sweep)
         margins = margins_of(runs, results, committed)
-    except (KitError, StudyError, CrossCheckError, OSError) as error:
+    except (KitError, StudyError, SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
@@ -420,7 +420,7 @@ def margin_main(args):
         print(f"ls_study: {len(runs)} ngspice runs on {args.extracted}, {args.jobs} at a time", flush=True)
         results = run_all(runs, args.out, lambda size: text, kit, max(1, args.jobs))
         margins = margins_of(runs, results, EXTRACTED)
-    except (KitError, StudyError, CrossCheckError, OSError) as error:
+    except (KitError, StudyError, SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from decimal import ROUND_CEILING, ROUND_HALF_UP, Decimal
 from pathlib import Path
 
-from .crosscheck import Conditions, CrossCheckError, figure, run_deck
+from .ngspice import Conditions, SimulationError, figure, run_deck
 from .kit import KitError, kit_root
 
 GATES = ("SABL_AND2", "CRSABL_AND2")
@@ -396,7 +396,7 @@ def run_all(runs, out, cells, deck, kit, jobs):
             run = futures[future]
             try:
                 figures[run] = future.result()
-            except (CrossCheckError, StudyError, OSError) as error:
+            except (SimulationError, StudyError, OSError) as error:
                 for other in futures:
                     other.cancel()
                 raise StudyError(f"{run.label} failed: {error} (run folder {Path(out) / run.folder})") from None
@@ -494,7 +494,7 @@ def main(argv=None):
         sizing = {gate: sizing_results(gate, figures) for gate in GATES}
         summary = [line for gate in GATES for line in
                    sizing_summary(gate, sizing[gate], (Path(args.cells) / gate / f"{gate}.cdl").read_text())]
-    except (KitError, StudyError, CrossCheckError, OSError) as error:
+    except (KitError, StudyError, SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
