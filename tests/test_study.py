@@ -1,14 +1,24 @@
-"""Schematic study arithmetic and figures."""
+"""Study arithmetic, figures, networks and runs."""
 
+import statistics
 from decimal import Decimal
+from pathlib import Path
 
 import pytest
 
-from efras.ngspice import Conditions, SimulationError, figure, printed_figures, run_deck
 from efras.kit import kit_root
-from efras.study import (ENERGY_SEQUENCE, GROUPS, Run, StudyError, bits, cycle_faults, delay_ratio_limit,
-                         delay_result, energy_deck, energy_per_cycle, group_widths, input_sources, largest_offset,
-                         least_energy, run_all, scaled_width, simulation_netlist, slowest)
+from efras.ngspice import Conditions, SimulationError, figure, printed_figures, run_deck
+from efras.study import (CORNERS, ENERGY_CYCLES, ENERGY_SEQUENCE, GROUPS, NETWORKS, EnergyResult, Netlists,
+                         NetworkVerdict, Run, StudyError, bits, capacitors, charge_share_results, choose_network,
+                         committed_network, coupling, cycle_energies, cycle_faults, delay_ratio_limit, delay_result,
+                         energy_deck, energy_per_cycle, energy_result, energy_statistics, extracted_runs,
+                         gate_energy, group_widths, input_sources, largest_offset, least_energy, limit,
+                         masking_lines, net_capacitance, pair_table, peak_current, read_limits, run_all,
+                         main, scaled_width, simulation_netlist, slowest, study_runs, with_network, worst)
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+CRSABL_CDL = REPOSITORY / "cells/CRSABL_AND2/CRSABL_AND2.cdl"
+LIMITS = REPOSITORY / "signoff/efras.limits.toml"
 
 DELAY_OUTPUT = """\
 clk_00              =   7.50250e-08
@@ -28,7 +38,8 @@ crsabl_over_sabl    =  1.826670e+00
 
 def energy_figures(vdd, **changes):
     """Figures of an energy run whose every cycle is right, with some replaced."""
-    figures = {"supply_charge": 3.84e-13}
+    figures = {"supply_charge": 3.84e-13, "peak_current": 5.0e-5}
+    figures.update({f"charge_{cycle}": 3.84e-13 / len(ENERGY_CYCLES) for cycle in ENERGY_CYCLES})
     for cycle, value in enumerate(ENERGY_SEQUENCE):
         high, low = ("y", "y_n") if value == 3 else ("y_n", "y")
         figures.update({f"{high}_min_{cycle}": vdd, f"{high}_max_{cycle}": vdd,
@@ -247,9 +258,22 @@ def test_netlist_without_a_group_device_fails():
 # Simulator runs
 
 def test_run_without_its_schematic_fails(tmp_path):
-    runs = [Run("energy", "tt", "SABL_AND2", ("1", "1", "1"))]
+    runs = [Run("sizing", "tt", "SABL_AND2", ("1", "1", "1"))]
     with pytest.raises(StudyError, match="schematic missing"):
-        run_all(runs, tmp_path / "out", tmp_path / "cells", tmp_path / "deck.sp", kit_root(), 1)
+        run_all(runs, tmp_path / "out", Netlists(cells=tmp_path / "cells"), tmp_path, kit_root(), 1)
+
+
+def test_run_without_its_extracted_netlist_fails(tmp_path):
+    with pytest.raises(StudyError, match="extracted netlist missing"):
+        run_all([Run("energy", "tt", "SABL_AND2")], tmp_path / "out", Netlists(extracted=tmp_path), tmp_path,
+                kit_root(), 1)
+
+
+def test_every_run_has_a_folder_of_its_own():
+    for runs in (study_runs(), extracted_runs()):
+        folders = [run.folder for run in runs]
+        assert len(set(folders)) == len(folders)
+        assert len({run.label for run in runs}) == len(runs)
 
 
 def test_supply_charge_of_rc_deck_matches_hand_calculation(cases, tmp_path):
@@ -259,3 +283,307 @@ def test_supply_charge_of_rc_deck_matches_hand_calculation(cases, tmp_path):
     charge = figure(figures, "supply_charge")
     assert charge == pytest.approx(1.2e-12, rel=1e-4)
     assert energy_per_cycle(charge, 1, 1.2) == pytest.approx(1.44e-12, rel=1e-4)
+
+
+# Energy statistics
+
+@pytest.mark.parametrize("energies", [
+    (40e-15, 30e-15, 32e-15, 31e-15),     # largest first
+    (30e-15, 32e-15, 31e-15, 40e-15),     # largest last
+    (30e-15, 40e-15, 32e-15, 31e-15),     # smallest first
+    (40e-15, 32e-15, 31e-15, 30e-15),     # smallest last
+])
+def test_statistics_match_hand_calculation_in_any_order(energies):
+    # (40 - 30) / 40 = 0.25; mean 33.25 fJ, population std sqrt(62.75 / 4) = 3.96074 fJ, so NSD 0.119120
+    found = energy_statistics(energies)
+    assert (found.least, found.greatest) == (30e-15, 40e-15)
+    assert found.ned == pytest.approx(0.25, rel=1e-12)
+    assert found.mean == pytest.approx(33.25e-15, rel=1e-12)
+    assert found.nsd == pytest.approx(0.119120, rel=1e-5)
+
+
+def test_statistics_of_a_single_or_equal_values():
+    for energies in ((30e-15,), (30e-15,) * 16):
+        found = energy_statistics(energies)
+        assert (found.ned, found.nsd, found.mean) == (0.0, 0.0, pytest.approx(30e-15))
+
+
+@pytest.mark.parametrize("energies", [(), (30e-15, 0.0), (30e-15, -30e-15), (30e-15, float("nan")),
+                                      (float("inf"), 30e-15)])
+def test_statistics_of_unusable_energies_fail(energies):
+    with pytest.raises(StudyError):
+        energy_statistics(energies)
+
+
+def test_gate_energy_matches_hand_calculation():
+    # 10 fF at 1.2 V takes 14.4 fJ, so 28.8 fJ per cycle leaves 14.4 fJ for the gate
+    assert gate_energy(28.8e-15, 1.2) == pytest.approx(14.4e-15, rel=1e-12)
+    with pytest.raises(StudyError):
+        gate_energy(14.4e-15, 1.2)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({"tt": 0.010, "ss_hot": 0.012}, ("ss_hot", 0.012)),
+    ({"tt": 0.012, "ss_hot": 0.010}, ("tt", 0.012)),
+])
+def test_worst_is_picked_in_either_order(values, expected):
+    assert worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(StudyError):
+        worst({})
+
+
+# Cycle energies and peak from a run
+
+def test_cycle_energies_are_charge_times_vdd():
+    figures = energy_figures(1.2)
+    energies = cycle_energies(figures, 1.2)
+    assert energies == pytest.approx([3.84e-13 / 16 * 1.2] * 16, rel=1e-12)
+    result = energy_result(figures, 1.2)
+    assert result.statistics.mean == pytest.approx(28.8e-15, rel=1e-12)
+    assert result.gate == pytest.approx(14.4e-15, rel=1e-12)
+    assert result.peak == 5.0e-5 and result.faults == ()
+
+
+@pytest.mark.parametrize("off, fails", [(0.0099, False), (-0.0099, False), (0.0101, True), (-0.0101, True)])
+def test_cycle_sum_must_match_the_whole_run(off, fails):
+    # The cycles add up to 'off' of the whole run above or below it
+    figures = energy_figures(1.2, supply_charge=3.84e-13 / (1 + off))
+    if fails:
+        with pytest.raises(StudyError, match="add up"):
+            cycle_energies(figures, 1.2)
+    else:
+        assert len(cycle_energies(figures, 1.2)) == 16
+
+
+def test_missing_or_garbled_cycle_figure_fails():
+    figures = energy_figures(1.2)
+    del figures["charge_7"]
+    with pytest.raises(SimulationError, match="charge_7"):
+        cycle_energies(figures, 1.2)
+    with pytest.raises(SimulationError, match="peak_current"):
+        peak_current({})
+    for value in (0.0, -5e-5, float("nan")):
+        with pytest.raises(StudyError):
+            peak_current({"peak_current": value})
+    with pytest.raises(SimulationError):
+        printed_figures("charge_1 = 2.4e-14\ncharge_2 = 2.4e-14C\n")
+
+
+def test_energy_deck_prints_every_cycle_and_the_peak():
+    deck = energy_deck("CRSABL_AND2", load=20)
+    printed = {line.split()[2] for line in deck.splitlines() if line.startswith(".meas") and "param=" in line}
+    assert {f"charge_{cycle}" for cycle in ENERGY_CYCLES} | {"peak_current", "supply_charge"} <= printed
+    assert ".meas tran charge_1_raw integ par('-i(vsup)') from=50n to=100n" in deck
+    assert ".meas tran charge_16_raw integ par('-i(vsup)') from=800n to=850n" in deck
+    assert "cy y 0 20f" in deck and "cy_n y_n 0 20f" in deck
+
+
+# Limits and their judgement
+
+def test_locked_limits_are_read():
+    limits = read_limits(LIMITS)
+    assert limit(limits, "delay_ratio_tt") == 1.45 and limit(limits, "delay_ratio_ss_hot") == 1.50
+    assert limit(limits, "CRSABL_AND2_nsd") == 0.005
+    with pytest.raises(StudyError, match="no row"):
+        limit(limits, "delay_ratio_ff_cold")
+
+
+def test_missing_or_garbled_limits_fail(cases):
+    with pytest.raises(StudyError, match="missing"):
+        read_limits(cases / "limits_missing.toml")
+    with pytest.raises(StudyError):
+        read_limits(cases / "rules_garbled.json")
+    with pytest.raises(StudyError):
+        read_limits(cases / "garbled_gds.bin")
+
+
+def result(energies, peak):
+    found = energy_statistics(energies)
+    return EnergyResult(statistics=found, gate=gate_energy(found.mean, 1.2), peak=peak, faults=())
+
+
+def spread(mean, ned):
+    """Sixteen energies with the given mean and NED: half at the top, half at the bottom."""
+    half = mean * ned / (2 - ned)
+    return (mean + half,) * 8 + (mean - half,) * 8
+
+
+@pytest.mark.parametrize("name, at_limit, past_limit", [
+    ("CRSABL_AND2 NED", dict(crsabl=spread(24e-15, 0.02)), dict(crsabl=spread(24e-15, 0.0201))),
+    ("CRSABL_AND2 NSD", dict(crsabl=spread(24e-15, 0.00995)), dict(crsabl=spread(24e-15, 0.01005))),
+    ("gate energy over SABL", dict(crsabl=(14.4e-15 + 0.85 * 14.4e-15,) * 16),
+     dict(crsabl=(14.4e-15 + 0.8501 * 14.4e-15,) * 16)),
+    ("peak current over SABL", dict(peak=0.60 * 50e-6), dict(peak=0.6001 * 50e-6)),
+])
+def test_masking_figure_at_and_just_past_its_limit(name, at_limit, past_limit):
+    limits = read_limits(LIMITS)
+
+    def verdict(case):
+        energy = {("tt", "SABL_AND2"): result((28.8e-15,) * 16, 50e-6),
+                  ("tt", "CRSABL_AND2"): result(case.get("crsabl", (24e-15,) * 16), case.get("peak", 25e-6))}
+        return [line for line in masking_lines(energy, limits, ["tt"]) if f" {name} " in f" {line.split(': ', 1)[1]}"]
+
+    assert "meets" in verdict(at_limit)[0]
+    assert "misses" in verdict(past_limit)[0]
+
+
+# Choice of network
+
+def verdict(name, energy, **changes):
+    fields = dict(network=name, gate_energy=energy, failed_corners=(), charge_share_failed=(), delay_over=(),
+                  varying="", keeps_m1=True)
+    fields.update(changes)
+    return NetworkVerdict(**fields)
+
+
+@pytest.mark.parametrize("first, second", [(9.4e-15, 10.1e-15), (10.1e-15, 9.4e-15)])
+def test_least_energy_network_is_chosen_in_either_order(first, second):
+    chosen = choose_network([verdict("pass_pair", first), verdict("transmission_pair", second)])
+    assert chosen == (("pass_pair", first) if first < second else ("transmission_pair", second))
+
+
+@pytest.mark.parametrize("changes", [dict(failed_corners=("ff_cold",)), dict(charge_share_failed=("tt -40 C",)),
+                                     dict(delay_over=("ss_hot",)), dict(varying="STACK"), dict(keeps_m1=False)])
+def test_network_that_fails_a_condition_is_not_chosen(changes):
+    verdicts = [verdict("cheap", 5e-15, **changes), verdict("dear", 12e-15)]
+    assert choose_network(verdicts) == ("dear", 12e-15)
+    with pytest.raises(StudyError):
+        choose_network(verdicts[:1])
+
+
+def test_charge_share_judges_the_ok_figure_and_v_w():
+    runs = [Run("charge_share", "tt", network="pass_pair", temp=-40),
+            Run("charge_share", "tt", network="pass_pair", temp=125),
+            Run("charge_share", "ss_hot", network="pass_pair", temp=-40)]
+    figures = {runs[0]: {"crsabl_and2_ok": 1.0, "crsabl_and2_w_mv": 50.0},
+               runs[1]: {"crsabl_and2_ok": 1.0, "crsabl_and2_w_mv": 50.01},
+               runs[2]: {"crsabl_and2_ok": 0.0, "crsabl_and2_w_mv": -100.0}}
+    found = charge_share_results(runs, figures, 50.0)["pass_pair"]
+    assert found == {"tt -40 C": (True, 50.0), "tt 125 C": (False, 50.01), "ss_hot -40 C": (False, -100.0)}
+    figures[runs[0]] = {"crsabl_and2_ok": 0.5, "crsabl_and2_w_mv": 0.0}
+    with pytest.raises(StudyError):
+        charge_share_results(runs, figures, 50.0)
+    figures[runs[0]] = {"crsabl_and2_ok": 1.0}
+    with pytest.raises(SimulationError, match="crsabl_and2_w_mv"):
+        charge_share_results(runs, figures, 50.0)
+
+
+def test_charge_share_figures_ignore_the_loop_measures():
+    output = "w_at_edge = -2.6e-01\nw_at_edge = -2.3e-01\nsabl_and2_ok = 1.0\ncrsabl_and2_ok = 0.0\n"
+    assert printed_figures(output, names=["crsabl_and2_ok"]) == {"crsabl_and2_ok": 0.0}
+    with pytest.raises(SimulationError):
+        printed_figures(output + "Error: no such vector w\n", names=["crsabl_and2_ok"])
+
+
+# Feedback networks in the schematic
+
+def test_every_network_swaps_into_the_schematic_and_is_recognised():
+    cdl = CRSABL_CDL.read_text()
+    for name, network in NETWORKS.items():
+        swapped = with_network(cdl, network)
+        assert committed_network(swapped) == name
+        devices = [line.split()[0] for line in swapped.splitlines() if line[:1] == "M"]
+        assert len(devices) == len(set(devices))
+        assert ("MN2B" in devices) == (not network.keeps_m1)
+
+
+def test_committed_schematic_holds_a_known_network():
+    assert committed_network(CRSABL_CDL.read_text()) in NETWORKS
+
+
+def test_schematic_without_one_network_comment_fails():
+    cdl = CRSABL_CDL.read_text()
+    with pytest.raises(StudyError, match="0"):
+        with_network(cdl.replace("* feedback network", "* feedback"), NETWORKS["pass_pair"])
+    with pytest.raises(StudyError, match="2"):
+        committed_network(cdl.replace("* M1,", "* feedback network,"))
+    with pytest.raises(StudyError, match="none"):
+        committed_network(cdl.replace("MP7 FEEDBACK Y Y_N", "MP7 FEEDBACK Y_N Y_N"))
+
+
+# Energy figures against a second simulation (review finding R19)
+
+@pytest.fixture(scope="module")
+def load_runs(tmp_path_factory):
+    """Both gates' schematics at tt with 10 fF and with 20 fF on each output."""
+    folder = tmp_path_factory.mktemp("load")
+    runs = [Run("energy", "tt", gate, network="", load=load) for gate in ("SABL_AND2", "CRSABL_AND2")
+            for load in (10, 20)]
+    figures = run_all(runs, folder, Netlists(cells=REPOSITORY / "cells"), REPOSITORY / "benches", kit_root(), 4)
+    return {(run.gate, run.load): energy_result(figures[run], CORNERS["tt"].params["vdd"], run.label)
+            for run in runs}
+
+
+@pytest.mark.parametrize("gate", ["SABL_AND2", "CRSABL_AND2"])
+def test_ten_femtofarads_more_draw_c_vdd_squared_more_each_cycle(load_runs, gate):
+    # 10 fF more on each output, one of which rises per cycle: 10 fF times (1.2 V)^2 = 14.4 fJ
+    low, high = load_runs[(gate, 10)].statistics.energies, load_runs[(gate, 20)].statistics.energies
+    for cycle, (before, after) in enumerate(zip(low, high), start=1):
+        assert after - before == pytest.approx(14.4e-15, rel=0.05), f"cycle {cycle}"
+
+
+@pytest.mark.parametrize("gate", ["SABL_AND2", "CRSABL_AND2"])
+def test_cycle_energies_add_up_to_the_whole_run(load_runs, gate):
+    found = load_runs[(gate, 10)].statistics
+    assert len(found.energies) == 16
+    assert sum(found.energies) == pytest.approx(16 * found.mean, rel=1e-12)
+    assert statistics.pstdev(found.energies) / found.mean == pytest.approx(found.nsd, rel=1e-12)
+
+
+# Wiring capacitance of an extracted netlist
+
+NETLIST = """\
+* two nets and their neighbours
+.subckt PAIR Y Y_N VSS
+X0 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+C0 Y VSS 1.5e-15
+C1 Y_N VSS 1.2e-15
+C2 feedback Y 2e-16
+C3 Y_N feedback 3e-16
+C4 Y Y_N 1e-16
+.ends PAIR
+"""
+
+
+def test_net_capacitance_matches_hand_sum():
+    # Y: 1.5 + 0.2 + 0.1 = 1.8 fF; Y_N: 1.2 + 0.3 + 0.1 = 1.6 fF; FEEDBACK: 0.5 fF
+    found = capacitors(NETLIST)
+    assert net_capacitance(found, "Y") == pytest.approx(1.8e-15, rel=1e-12)
+    assert net_capacitance(found, "y_n") == pytest.approx(1.6e-15, rel=1e-12)
+    assert net_capacitance(found, "FEEDBACK") == pytest.approx(0.5e-15, rel=1e-12)
+    assert coupling(found, "FEEDBACK", "Y") == pytest.approx(0.2e-15)
+    assert coupling(found, "Y_N", "FEEDBACK") == pytest.approx(0.3e-15)
+
+
+def test_pair_table_keeps_the_sign_in_either_order():
+    found = capacitors(NETLIST)
+    assert pair_table(found, [("Y", "Y_N")])[2] == "| Y / Y_N | 1.800 | 1.600 | +0.200 |"
+    assert pair_table(found, [("Y_N", "Y")])[2] == "| Y_N / Y | 1.600 | 1.800 | -0.200 |"
+    assert pair_table(found, [])[-1] == "| FEEDBACK to Y / to Y_N | 0.200 | 0.300 | -0.100 |"
+
+
+@pytest.mark.parametrize("text", ["* nothing\n.end\n", "C0 Y VSS\n", "C0 Y VSS 1.5f\n", "C0 Y VSS nan\n",
+                                  "C0 Y VSS -1e-15\n"])
+def test_garbled_capacitors_fail(text):
+    with pytest.raises(StudyError):
+        capacitors(text)
+
+
+def test_net_without_a_capacitor_fails():
+    with pytest.raises(StudyError, match="SENSE_Y"):
+        net_capacitance(capacitors(NETLIST), "SENSE_Y")
+
+
+# Command line
+
+def test_extracted_study_without_netlists_fails(tmp_path, capsys):
+    assert main(["--extracted", str(tmp_path), "--out", str(tmp_path / "out"), "--corners", "tt", "--jobs", "1"]) == 1
+    assert "extracted netlist missing" in capsys.readouterr().err
+
+
+def test_extracted_study_with_an_unknown_corner_fails(tmp_path, capsys):
+    assert main(["--extracted", str(tmp_path), "--corners", "tt,slow_slow"]) == 1
+    assert "slow_slow" in capsys.readouterr().err

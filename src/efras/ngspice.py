@@ -86,17 +86,23 @@ def run_ngspice(deck, timeout=RUN_TIMEOUT_SECONDS):
     return output
 
 
-def printed_figures(output, source="ngspice output"):
-    """Figures printed as 'name = number'; any simulator error voids them all."""
+def printed_figures(output, source="ngspice output", names=None):
+    """Figures printed as 'name = number'; any simulator error voids them all.
+
+    names: read only these figures, for a deck whose control loop prints other measures many times.
+    """
     errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
     if errors:
         raise SimulationError(f"{source}: {errors[0]}")
+    wanted = None if names is None else {name.lower() for name in names}
     figures = {}
     for line in output.splitlines():
         match = PRINTED.match(line)
         if not match:
             continue
         name = match.group(1).lower()
+        if wanted is not None and name not in wanted:
+            continue
         value = number(match.group(2), f"{source}, figure {name}")
         if name in figures and figures[name] != value:
             raise SimulationError(f"{source} prints {name} twice with different values")

@@ -1,17 +1,19 @@
-"""Schematic study of SABL_AND2 and CRSABL_AND2."""
+"""Schematic and extracted study of SABL_AND2 and CRSABL_AND2."""
 
 import argparse
 import itertools
 import math
 import os
 import re
+import statistics
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from decimal import ROUND_CEILING, ROUND_HALF_UP, Decimal
 from pathlib import Path
 
-from .ngspice import Conditions, SimulationError, figure, run_deck
+from .ngspice import Conditions, SimulationError, figure, printed_figures, run_deck, run_ngspice, write_run
 from .kit import KitError, kit_root
 
 GATES = ("SABL_AND2", "CRSABL_AND2")
@@ -27,6 +29,10 @@ CORNERS = {
 }
 ENERGY_CORNER = "tt"
 FUNCTION_CORNERS = ("tt", "ss_cold", "ff_cold")
+CI_CORNERS = ("tt", "ss_hot")
+
+# Points of the charge_share rows at the CI corners: -40 C and 125 C, and each corner's own temperature
+CHARGE_SHARE_POINTS = (("tt", -40), ("tt", 27), ("tt", 125), ("ss_hot", -40), ("ss_hot", 125))
 
 # Final input values A,B as the delay deck names them
 INPUTS = ("00", "01", "10", "11")
@@ -46,6 +52,9 @@ WIDTH_GRID = Decimal("0.01")
 LIMIT_MARGIN = Decimal("1.15")
 LIMIT_STEP = Decimal("0.05")
 
+# Load on each output, in fF
+LOAD_FF = 10
+
 # Clock and input timing, in ns
 PERIOD = 50
 HALF = 25
@@ -56,6 +65,10 @@ TIME_STEP = "20p"
 # A,B of each energy cycle as 2 * A + B
 # The first cycle sets the state and the next 16 step once through every pair of previous and current value.
 ENERGY_SEQUENCE = (0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0)
+ENERGY_CYCLES = tuple(range(1, len(ENERGY_SEQUENCE)))
+
+# The per-cycle energies must add up to the whole run's within this share
+CYCLE_SUM_TOLERANCE = 0.01
 
 # Equalisation runs: an evaluation that raises Y, then one that raises Y_N
 EQUALISATION_SEQUENCE = (3, 0)
@@ -69,6 +82,91 @@ PRINTED_TOLERANCE = 1e-4
 
 class StudyError(RuntimeError):
     """A study run, its netlist or its figures can't be used."""
+
+
+# Feedback networks of CRSABL_AND2
+
+NETWORK_MARKER = "* feedback network"
+M1 = "MN2"
+
+
+@dataclass(frozen=True)
+class Network:
+    name: str
+    about: str
+    devices: tuple
+    m1: tuple = ()
+    varying: str = ""
+
+    @property
+    def keeps_m1(self):
+        return not self.m1
+
+
+def _devices(*lines):
+    return tuple(f"{line} w=0.30u l=0.13u ng=1 m=1" for line in lines)
+
+
+# STACK is the node whose charge follows the data: it discharges only in cycles where Y rose
+NETWORKS = {network.name: network for network in (
+    Network("nor2_inverter", "NOR2 of Y and Y_N, then an inverter",
+            _devices("MP6 STACK Y VDD VDD sg13_lv_pmos", "MP7 FEEDBACK_N Y_N STACK VDD sg13_lv_pmos",
+                     "MN10 FEEDBACK_N Y VSS VSS sg13_lv_nmos", "MN11 FEEDBACK_N Y_N VSS VSS sg13_lv_nmos",
+                     "MP8 FEEDBACK FEEDBACK_N VDD VDD sg13_lv_pmos", "MN12 FEEDBACK FEEDBACK_N VSS VSS sg13_lv_nmos"),
+            varying="STACK"),
+    Network("pass_pair", "two PMOS, each passing one output to M1's gate while the other output is low",
+            _devices("MP6 FEEDBACK Y_N Y VDD sg13_lv_pmos", "MP7 FEEDBACK Y Y_N VDD sg13_lv_pmos")),
+    Network("transmission_pair", "the pass pair with an NMOS beside each PMOS, gated by the other sense node, "
+            "so M1's gate falls to 0 V in precharge",
+            _devices("MP6 FEEDBACK Y_N Y VDD sg13_lv_pmos", "MP7 FEEDBACK Y Y_N VDD sg13_lv_pmos",
+                     "MN10 FEEDBACK SENSE_YN Y VSS sg13_lv_nmos", "MN11 FEEDBACK SENSE_Y Y_N VSS sg13_lv_nmos")),
+    Network("split_m1", "no feedback network; M1 replaced by two NMOS gated by Y and by Y_N", (),
+            m1=_devices("MN2 TAIL_Y Y TAIL_YN VSS sg13_lv_nmos", "MN2B TAIL_Y Y_N TAIL_YN VSS sg13_lv_nmos")),
+)}
+
+
+def _normal(line):
+    return " ".join(line.split()).upper()
+
+
+def _network_span(lines):
+    """Index of the feedback network's comment and of the .ENDS after it."""
+    starts = [index for index, line in enumerate(lines) if line.startswith(NETWORK_MARKER)]
+    if len(starts) != 1:
+        raise StudyError(f"the schematic has {len(starts)} '{NETWORK_MARKER}' comments, one needed")
+    ends = [index for index, line in enumerate(lines) if index > starts[0] and line.upper().startswith(".ENDS")]
+    if not ends:
+        raise StudyError("the schematic has no .ENDS after its feedback network")
+    return starts[0], ends[0]
+
+
+def with_network(cdl, network):
+    """The CRSABL_AND2 schematic with its feedback network, and M1 where the network replaces it, swapped."""
+    lines = cdl.splitlines()
+    start, end = _network_span(lines)
+    lines[start:end] = [f"{NETWORK_MARKER}: {network.about}", *network.devices]
+    if network.m1:
+        found = [index for index, line in enumerate(lines) if line.split()[:1] == [M1]]
+        if len(found) != 1:
+            raise StudyError(f"the schematic has {len(found)} devices {M1}, one needed")
+        lines[found[0]:found[0] + 1] = list(network.m1)
+    return "\n".join(lines) + "\n"
+
+
+def committed_network(cdl):
+    """Name of the network the schematic holds."""
+    lines = cdl.splitlines()
+    start, end = _network_span(lines)
+    drawn = sorted(_normal(line) for line in lines[start + 1:end] if line.strip() and not line.startswith("*"))
+    m1 = sorted(_normal(line) for line in lines if line.split()[:1] in ([M1], [M1 + "B"]))
+    for network in NETWORKS.values():
+        if drawn != sorted(_normal(line) for line in network.devices):
+            continue
+        if network.m1 and m1 == sorted(_normal(line) for line in network.m1):
+            return network.name
+        if not network.m1 and len(m1) == 1 and m1[0].split()[2] == "FEEDBACK":
+            return network.name
+    raise StudyError("the schematic's feedback network is none of the study's")
 
 
 # Netlists
@@ -92,8 +190,11 @@ def device_factors(scales):
     return factors
 
 
-def simulation_netlist(cdl, scales=None):
-    """The schematic with each MOS device called as a subcircuit, and the widths of the groups in scales changed."""
+def simulation_netlist(cdl, scales=None, network=None):
+    """The schematic with each MOS device called as a subcircuit, the widths of the groups in scales changed,
+    and the feedback network swapped where one is named."""
+    if network is not None:
+        cdl = with_network(cdl, NETWORKS[network])
     factors = device_factors(scales)
     lines = []
     seen = set()
@@ -131,13 +232,13 @@ def group_widths(netlist):
     return {name: widths[name] for names in GROUPS.values() for name in names if name in widths}
 
 
-def write_netlist(folder, gate, cells, scales=None):
+def write_netlist(folder, gate, cells, scales=None, network=None):
     source = Path(cells) / gate / f"{gate}.cdl"
     if not source.is_file():
         raise StudyError(f"schematic missing: {source}")
     path = Path(folder) / f"{gate}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(simulation_netlist(source.read_text(), scales))
+    path.write_text(simulation_netlist(source.read_text(), scales, network if gate == "CRSABL_AND2" else None))
     return path
 
 
@@ -165,7 +266,7 @@ def input_sources(sequence):
     return lines
 
 
-def gate_deck(title, gate, sequence, stop, measures):
+def gate_deck(title, gate, sequence, stop, measures, load=LOAD_FF):
     return "\n".join([
         title,
         "",
@@ -178,8 +279,8 @@ def gate_deck(title, gate, sequence, stop, measures):
         "",
         "* load the gate",
         f"xdut a a_n b b_n clk y y_n vdd 0 {gate}",
-        "cy y 0 10f",
-        "cy_n y_n 0 10f",
+        f"cy y 0 {load:g}f",
+        f"cy_n y_n 0 {load:g}f",
         "",
         f".tran {TIME_STEP} {stop:g}n",
         "",
@@ -190,13 +291,18 @@ def gate_deck(title, gate, sequence, stop, measures):
     ])
 
 
-def energy_deck(gate, sequence=ENERGY_SEQUENCE):
+def energy_deck(gate, sequence=ENERGY_SEQUENCE, load=LOAD_FF):
     first, stop = PERIOD, len(sequence) * PERIOD
     # Take the precharge level over the last ns only, where the inputs of a following gate must be settled.
     # A CRSABL output can still be above 10% of VDD 10 ns into precharge at ss_cold and be correct by then.
-    measures = ["* measure supply charge after the first cycle",
+    measures = ["* measure supply charge after the first cycle, and its peak current",
                 f".meas tran supply_charge_raw integ par('-i(vsup)') from={first}n to={stop}n",
+                f".meas tran peak_current_raw max par('-i(vsup)') from={first}n to={stop}n",
                 "",
+                "* measure supply charge of each cycle, from one falling CLK edge to the next"]
+    measures += [f".meas tran charge_{cycle}_raw integ par('-i(vsup)') from={cycle * PERIOD}n "
+                 f"to={(cycle + 1) * PERIOD}n" for cycle in range(1, len(sequence))]
+    measures += ["",
                 "* measure both outputs at the end of each precharge and through each evaluation"]
     for cycle in range(len(sequence)):
         start = cycle * PERIOD
@@ -213,7 +319,7 @@ def energy_deck(gate, sequence=ENERGY_SEQUENCE):
     measures += ["", "* print the figures"]
     measures += [f".meas tran {name} param='{name}_raw'" for name in
                  [line.split()[2][:-len("_raw")] for line in measures if line.startswith(".meas")]]
-    return gate_deck(f"{gate} supply charge over every input transition", gate, sequence, stop, measures)
+    return gate_deck(f"{gate} supply charge over every input transition", gate, sequence, stop, measures, load)
 
 
 def equalisation_deck(gate="CRSABL_AND2", sequence=EQUALISATION_SEQUENCE):
@@ -331,6 +437,193 @@ def equalisation_result(figures, source="equalisation deck"):
     return rows
 
 
+@dataclass(frozen=True)
+class EnergyStatistics:
+    energies: tuple
+    least: float
+    greatest: float
+    mean: float
+    ned: float
+    nsd: float
+
+
+def energy_statistics(energies):
+    """Least, greatest and mean energy per cycle, NED = (max - min) / max and NSD = population std / mean."""
+    energies = tuple(energies)
+    if not energies:
+        raise StudyError("no cycle energies")
+    for energy in energies:
+        if not (math.isfinite(energy) and energy > 0):
+            raise StudyError(f"cycle energy {energy} J is not a positive number")
+    least, greatest = min(energies), max(energies)
+    mean = statistics.fmean(energies)
+    return EnergyStatistics(energies=energies, least=least, greatest=greatest, mean=mean,
+                            ned=(greatest - least) / greatest, nsd=statistics.pstdev(energies) / mean)
+
+
+def gate_energy(mean, vdd, load_ff=LOAD_FF):
+    """Energy per cycle less C_L VDD^2 for the output that rises; one output rises in every cycle."""
+    own = mean - load_ff * 1e-15 * vdd ** 2
+    if not own > 0:
+        raise StudyError(f"energy per cycle {mean} J is below the load's {load_ff} fF at {vdd} V")
+    return own
+
+
+def cycle_energies(figures, vdd, cycles=ENERGY_CYCLES, source="energy deck"):
+    """Energy of each cycle from its supply charge, checked against the whole run's charge."""
+    energies = [figure(figures, f"charge_{cycle}", source) * vdd for cycle in cycles]
+    whole = energy_per_cycle(figure(figures, "supply_charge", source), 1, vdd)
+    total = sum(energies)
+    if not abs(total - whole) <= CYCLE_SUM_TOLERANCE * abs(whole):
+        raise StudyError(f"{source}: the {len(energies)} cycle energies add up to {total:.4e} J, "
+                         f"the whole run draws {whole:.4e} J")
+    return energies
+
+
+def peak_current(figures, source="energy deck"):
+    peak = figure(figures, "peak_current", source)
+    if not (math.isfinite(peak) and peak > 0):
+        raise StudyError(f"{source}: peak supply current {peak} A is not a positive number")
+    return peak
+
+
+@dataclass(frozen=True)
+class EnergyResult:
+    statistics: EnergyStatistics
+    gate: float
+    peak: float
+    faults: tuple
+
+
+def energy_result(figures, vdd, source="energy deck"):
+    energies = cycle_energies(figures, vdd, source=source)
+    found = energy_statistics(energies)
+    return EnergyResult(statistics=found, gate=gate_energy(found.mean, vdd), peak=peak_current(figures, source),
+                        faults=tuple(cycle_faults(figures, vdd, source=source)))
+
+
+def worst(values):
+    """Key and value of the greatest value."""
+    if not values:
+        raise StudyError("no values to compare")
+    key = max(values, key=values.get)
+    return key, values[key]
+
+
+def ratio(over, under, name="ratio"):
+    if not (math.isfinite(over) and math.isfinite(under) and over > 0 and under > 0):
+        raise StudyError(f"{name} of {over} over {under} needs two positive numbers")
+    return over / under
+
+
+def within(value, most):
+    """A figure meets a maximum when it is at most that maximum."""
+    return value <= most
+
+
+# Wiring capacitance of an extracted netlist
+
+# Pairs of CRSABL_AND2 that must stay matched
+MATCHED_PAIRS = (("SENSE_Y", "SENSE_YN"), ("TAIL_Y", "TAIL_YN"), ("Y", "Y_N"))
+
+
+def capacitors(text, source="netlist"):
+    """Every capacitor of a netlist as (first net, second net, farads), net names in upper case."""
+    found = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc":
+            continue
+        if len(fields) != 4:
+            raise StudyError(f"{source} line {number}: a capacitor needs two nets and a value: {line.strip()}")
+        try:
+            value = float(fields[3])
+        except ValueError:
+            raise StudyError(f"{source} line {number}: '{fields[3]}' is not a capacitance in farads") from None
+        if not (math.isfinite(value) and value >= 0):
+            raise StudyError(f"{source} line {number}: capacitance {value} is not a number of farads")
+        found.append((fields[1].upper(), fields[2].upper(), value))
+    if not found:
+        raise StudyError(f"{source} holds no capacitor")
+    return found
+
+
+def net_capacitance(found, net):
+    """Sum of every capacitor with one end on the net, in F."""
+    net = net.upper()
+    touching = [value for first, second, value in found if net in (first, second) and first != second]
+    if not touching:
+        raise StudyError(f"no capacitor touches net {net}")
+    return sum(touching)
+
+
+def coupling(found, first, second):
+    pair = {first.upper(), second.upper()}
+    return sum(value for one, other, value in found if {one, other} == pair)
+
+
+def pair_table(found, pairs=MATCHED_PAIRS):
+    lines = ["| Pair | First (fF) | Second (fF) | Difference (fF) |", "|---|---|---|---|"]
+    for first, second in pairs:
+        one, other = net_capacitance(found, first), net_capacitance(found, second)
+        lines.append(f"| {first} / {second} | {one * 1e15:.3f} | {other * 1e15:.3f} | {(one - other) * 1e15:+.3f} |")
+
+    # FEEDBACK rises with whichever output rose, so its coupling to each output must match too
+    one, other = coupling(found, "FEEDBACK", "Y"), coupling(found, "FEEDBACK", "Y_N")
+    lines.append(f"| FEEDBACK to Y / to Y_N | {one * 1e15:.3f} | {other * 1e15:.3f} | {(one - other) * 1e15:+.3f} |")
+    return lines
+
+
+# Limits of the specification
+
+def read_limits(path):
+    """Maximum of each row of the locked limits file, by row name."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"limits file missing: {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise StudyError(f"{path} is not valid TOML: {error}") from None
+    limits = {row["name"]: row["max"] for row in data.get("spec", []) if "name" in row and "max" in row}
+    if not limits:
+        raise StudyError(f"{path} has no row with a maximum")
+    return limits
+
+
+def limit(limits, name):
+    try:
+        return float(limits[name])
+    except KeyError:
+        raise StudyError(f"the limits file has no row {name}") from None
+
+
+# Choice of network
+
+@dataclass(frozen=True)
+class NetworkVerdict:
+    network: str
+    gate_energy: float
+    failed_corners: tuple
+    charge_share_failed: tuple
+    delay_over: tuple
+    varying: str
+    keeps_m1: bool
+
+    @property
+    def works(self):
+        return not (self.failed_corners or self.charge_share_failed or self.delay_over or self.varying)
+
+
+def choose_network(verdicts):
+    """The network of least gate energy among those that keep M1 and meet every condition."""
+    eligible = {verdict.network: verdict.gate_energy for verdict in verdicts if verdict.works and verdict.keeps_m1}
+    if not eligible:
+        raise StudyError("no feedback network that keeps M1 meets every condition")
+    best = min(eligible, key=eligible.get)
+    return best, eligible[best]
+
+
 # Runs
 
 @dataclass(frozen=True)
@@ -339,18 +632,34 @@ class Run:
     corner: str
     gate: str = ""
     scales: tuple = ()
+    network: str = ""
+    temp: float | None = None
+    load: float = LOAD_FF
 
     @property
     def label(self):
-        if self.kind == "energy":
-            return f"energy {self.gate} {set_label(self.scales)} at {self.corner}"
-        return f"{self.kind} at {self.corner}"
+        if self.kind == "sizing":
+            return f"sizing {self.gate} {set_label(self.scales)} at {self.corner}"
+        parts = [self.kind, self.gate, self.network and f"network {self.network}",
+                 f"at {self.corner}", self.temp is not None and f"{self.temp:g} C",
+                 self.load != LOAD_FF and f"{self.load:g} fF"]
+        return " ".join(part for part in parts if part)
 
     @property
     def folder(self):
-        if self.kind == "energy":
-            return Path("energy", self.gate, "_".join(map("".join, zip(GROUPS, self.scales))), self.corner)
-        return Path(self.kind, self.corner)
+        if self.kind == "sizing":
+            return Path("sizing", self.gate, "_".join(map("".join, zip(GROUPS, self.scales))), self.corner)
+        parts = [self.kind, self.gate or None, self.network or None,
+                 self.corner + ("" if self.temp is None else f"_{self.temp:g}C")
+                 + ("" if self.load == LOAD_FF else f"_{self.load:g}fF")]
+        return Path(*[part for part in parts if part])
+
+    @property
+    def point(self):
+        point = CORNERS[self.corner]
+        if self.temp is None:
+            return point
+        return Conditions(process=point.process, temp=self.temp, params=point.params)
 
 
 def set_label(scales):
@@ -361,37 +670,79 @@ def size_sets():
     return list(itertools.product(SCALES, repeat=len(GROUPS)))
 
 
-def study_runs():
-    runs = [Run("delay", corner) for corner in CORNERS]
-    runs += [Run("equalisation", corner) for corner in CORNERS]
+def study_runs(networks=tuple(NETWORKS)):
+    runs = [Run("equalisation", corner) for corner in CORNERS]
+    for corner in CORNERS:
+        runs.append(Run("energy", corner, "SABL_AND2"))
+        runs += [Run("energy", corner, "CRSABL_AND2", network=network) for network in networks]
+        runs += [Run("delay", corner, network=network) for network in networks]
+    runs += [Run("charge_share", corner, network=network, temp=temp)
+             for network in networks for corner, temp in CHARGE_SHARE_POINTS]
     for gate in GATES:
         for scales in size_sets():
-            runs += [Run("energy", corner, gate, scales) for corner in FUNCTION_CORNERS]
+            runs += [Run("sizing", corner, gate, scales) for corner in FUNCTION_CORNERS]
     return runs
 
 
-def simulate(run, out, cells, deck, kit):
+def extracted_runs(corners=tuple(CORNERS)):
+    runs = []
+    for corner in corners:
+        runs += [Run("energy", corner, gate) for gate in GATES]
+        runs.append(Run("delay", corner))
+    return runs
+
+
+CHARGE_SHARE_FIGURES = ("sabl_and2_ok", "crsabl_and2_ok", "sabl_and2_w_mv", "crsabl_and2_w_mv")
+
+
+class Netlists:
+    """Netlist of each gate for a run: the schematics, with a network swapped in, or the extracted ones."""
+
+    def __init__(self, cells=None, extracted=None):
+        self.cells = cells
+        self.extracted = Path(extracted) if extracted else None
+
+    def paths(self, run, folder, gates=GATES):
+        if self.extracted:
+            paths = [self.extracted / f"{gate}.spice" for gate in gates]
+            for path in paths:
+                if not path.is_file():
+                    raise StudyError(f"extracted netlist missing: {path}")
+            return paths
+        network = run.network or None
+        return [write_netlist(folder, gate, self.cells, dict(zip(GROUPS, run.scales)) if run.scales else None,
+                              network) for gate in gates]
+
+
+def simulate(run, out, netlists, benches, kit):
     folder = Path(out) / run.folder
     folder.mkdir(parents=True, exist_ok=True)
-    point = CORNERS[run.corner]
+    point = run.point
     if run.kind == "delay":
-        netlists = [write_netlist(folder, gate, cells) for gate in GATES]
-        return run_deck(deck, netlists, point, folder, kit, timeout=None)
+        return run_deck(Path(benches) / "delay_ratio.sp", netlists.paths(run, folder), point, folder, kit,
+                        timeout=None)
+    if run.kind == "charge_share":
+        deck = Path(benches) / "charge_share.sp"
+        if not deck.is_file():
+            raise StudyError(f"deck missing: {deck}")
+        title, _, body = deck.read_text().partition("\n")
+        written = write_run(folder, kit, title, body, netlists.paths(run, folder), point)
+        return printed_figures(run_ngspice(written, timeout=None), deck.name, names=CHARGE_SHARE_FIGURES)
     if run.kind == "equalisation":
-        netlists = [write_netlist(folder, "CRSABL_AND2", cells)]
+        paths = netlists.paths(run, folder, ("CRSABL_AND2",))
         text = equalisation_deck()
     else:
-        netlists = [write_netlist(folder, run.gate, cells, dict(zip(GROUPS, run.scales)))]
-        text = energy_deck(run.gate)
+        paths = netlists.paths(run, folder, (run.gate,))
+        text = energy_deck(run.gate, load=run.load)
     source = folder / "study.sp"
     source.write_text(text)
-    return run_deck(source, netlists, point, folder, kit, timeout=None)
+    return run_deck(source, paths, point, folder, kit, timeout=None)
 
 
-def run_all(runs, out, cells, deck, kit, jobs):
+def run_all(runs, out, netlists, benches, kit, jobs):
     figures = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(simulate, run, out, cells, deck, kit): run for run in runs}
+        futures = {pool.submit(simulate, run, out, netlists, benches, kit): run for run in runs}
         for future in as_completed(futures):
             run = futures[future]
             try:
@@ -406,15 +757,17 @@ def run_all(runs, out, cells, deck, kit, jobs):
 
 # Tables
 
-def delay_table(delays):
+def delay_table(delays, limits):
     lines = ["| Corner | Process | VDD (V) | Temp (C) | SABL_AND2 (ps) | Slowest A,B | CRSABL_AND2 (ps) | Slowest A,B "
-             "| CRSABL over SABL | Limit |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "| CRSABL over SABL | Times 1.15 | Locked limit |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner, result in delays.items():
         point = CORNERS[corner]
+        locked = limits.get(f"delay_ratio_{corner}")
         lines.append(f"| {corner} | {point.process} | {point.params['vdd']:.2f} | {point.temp:g} "
                      f"| {result.sabl_ps:.1f} | {result.sabl_input} | {result.crsabl_ps:.1f} | {result.crsabl_input} "
-                     f"| {result.ratio:.4f} | {delay_ratio_limit(result.ratio):.2f} |")
+                     f"| {result.ratio:.4f} | {delay_ratio_limit(result.ratio):.2f} "
+                     f"| {'-' if locked is None else f'{locked:.2f}'} |")
     return lines
 
 
@@ -427,6 +780,61 @@ def equalisation_table(rows):
         _, largest = largest_offset(offsets)
         lines.append(f"| {corner} | {offsets['y'] * 1e3:.3f} | {offsets['y_n'] * 1e3:.3f} | {largest * 1e3:.3f} "
                      f"| {result['y'][1]:.4f} | {result['y_n'][1]:.4f} |")
+    return lines
+
+
+def energy_table(energy, sabl):
+    """One row per corner and gate: mean, gate energy, NED, NSD, peak, and the ratios to SABL_AND2."""
+    lines = ["| Corner | Gate | Mean per cycle (fJ) | Gate energy (fJ) | Over SABL | NED | NSD | Peak (uA) "
+             "| Peak over SABL | Function |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for (corner, name), result in energy.items():
+        base = sabl[corner]
+        found = result.statistics
+        lines.append(f"| {corner} | {name} | {found.mean * 1e15:.2f} | {result.gate * 1e15:.2f} "
+                     f"| {ratio(result.gate, base.gate):.3f} | {found.ned:.5f} | {found.nsd:.5f} "
+                     f"| {result.peak * 1e6:.1f} | {ratio(result.peak, base.peak):.3f} "
+                     f"| {'; '.join(result.faults) or 'correct'} |")
+    return lines
+
+
+def cycle_table(results):
+    """Energy of each cycle at the energy corner, one column per gate."""
+    names = list(results)
+    lines = ["| Cycle | Previous A,B | A,B | " + " | ".join(f"{name} (fJ)" for name in names) + " |",
+             "|---|---|---|" + "---|" * len(names)]
+    for index, cycle in enumerate(ENERGY_CYCLES):
+        previous, current = ENERGY_SEQUENCE[cycle - 1], ENERGY_SEQUENCE[cycle]
+        cells = " | ".join(f"{results[name].statistics.energies[index] * 1e15:.3f}" for name in names)
+        lines.append(f"| {cycle} | {previous >> 1}{previous & 1} | {current >> 1}{current & 1} | {cells} |")
+    return lines
+
+
+def network_table(verdicts, energy, delays, charge_share, limits, committed):
+    lines = ["| Network | Keeps M1 | Data-dependent node | Fails function at | charge_share | Delay ratio tt / ss_hot "
+             f"| Gate energy at {ENERGY_CORNER} (fJ) | Over SABL | NED, worst of 7 | NSD, worst of 7 "
+             "| Peak over SABL |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for verdict in verdicts:
+        name = verdict.network
+        results = {corner: energy[(corner, name)] for corner in CORNERS}
+        ned_corner, ned = worst({corner: result.statistics.ned for corner, result in results.items()})
+        nsd_corner, nsd = worst({corner: result.statistics.nsd for corner, result in results.items()})
+        peaks = [ratio(results[corner].peak, energy[(corner, "SABL_AND2")].peak) for corner in CORNERS]
+        shares = charge_share[name]
+        failed_points = [point for point, (ok, _) in shares.items() if not ok]
+        worst_w = max(w for _, w in shares.values())
+        delay = " / ".join(f"{delays[(corner, name)].ratio:.3f}" for corner in CI_CORNERS)
+        label = f"{name} (committed)" if name == committed else name
+        lines.append(
+            f"| {label} | {'yes' if verdict.keeps_m1 else 'no'} | {verdict.varying or 'none'} "
+            f"| {', '.join(verdict.failed_corners) or '-'} "
+            f"| {'fails at ' + ', '.join(failed_points) if failed_points else 'passes'}, v(W) at most {worst_w:.0f} mV "
+            f"| {delay} | {verdict.gate_energy * 1e15:.2f} "
+            f"| {ratio(verdict.gate_energy, energy[(ENERGY_CORNER, 'SABL_AND2')].gate):.3f} "
+            f"| {ned:.4f} ({ned_corner}) | {nsd:.4f} ({nsd_corner}) | {min(peaks):.2f} to {max(peaks):.2f} |")
+    limit_text = ", ".join(f"{corner} {limits[f'delay_ratio_{corner}']:.2f}" for corner in CI_CORNERS)
+    lines += ["", f"Delay ratio limits (locked): {limit_text}."]
     return lines
 
 
@@ -461,8 +869,8 @@ def sizing_results(gate, figures):
         failed = []
         energy = None
         for corner in FUNCTION_CORNERS:
-            found = figures[Run("energy", corner, gate, scales)]
-            source = f"energy {gate} {set_label(scales)} at {corner}"
+            found = figures[Run("sizing", corner, gate, scales)]
+            source = f"sizing {gate} {set_label(scales)} at {corner}"
             vdd = CORNERS[corner].params["vdd"]
             if cycle_faults(found, vdd, source=source):
                 failed.append(corner)
@@ -472,46 +880,179 @@ def sizing_results(gate, figures):
     return results
 
 
+# Reading a whole study
+
+def energy_results(runs, figures):
+    """Energy result by (corner, gate or network name)."""
+    results = {}
+    for run in runs:
+        if run.kind != "energy":
+            continue
+        name = run.network if run.network else run.gate
+        vdd = run.point.params["vdd"]
+        results[(run.corner, name)] = energy_result(figures[run], vdd, run.label)
+    return results
+
+
+def delay_results(runs, figures):
+    return {(run.corner, run.network): delay_result(figures[run], f"delay_ratio.sp, {run.label}")
+            for run in runs if run.kind == "delay"}
+
+
+def charge_share_results(runs, figures, w_limit):
+    """(passes, worst v(W) in mV) by network and point; v(W) must be at most w_limit so the case is the worst."""
+    results = {}
+    for run in runs:
+        if run.kind != "charge_share":
+            continue
+        found = figures[run]
+        ok = figure(found, "crsabl_and2_ok", run.label)
+        if ok not in (0.0, 1.0):
+            raise StudyError(f"{run.label}: crsabl_and2_ok is {ok}, not 0 or 1")
+        w = figure(found, "crsabl_and2_w_mv", run.label)
+        results.setdefault(run.network, {})[f"{run.corner} {run.temp:g} C"] = (ok == 1.0 and within(w, w_limit), w)
+    return results
+
+
+
+def verdicts_of(energy, delays, charge_share, limits, networks=tuple(NETWORKS)):
+    verdicts = []
+    for name in networks:
+        network = NETWORKS[name]
+        failed = tuple(corner for corner in CORNERS if energy[(corner, name)].faults)
+        shares = tuple(point for point, (ok, _) in charge_share[name].items() if not ok)
+        over = tuple(corner for corner in CI_CORNERS
+                     if not within(delays[(corner, name)].ratio, limit(limits, f"delay_ratio_{corner}")))
+        verdicts.append(NetworkVerdict(network=name, gate_energy=energy[(ENERGY_CORNER, name)].gate,
+                                       failed_corners=failed, charge_share_failed=shares, delay_over=over,
+                                       varying=network.varying, keeps_m1=network.keeps_m1))
+    return verdicts
+
+
+def masking_lines(energy, limits, corners, crsabl="CRSABL_AND2"):
+    """Each CRSABL figure against the specification's limit, at each corner."""
+    lines = []
+    for corner in corners:
+        sabl, cr = energy[(corner, "SABL_AND2")], energy[(corner, crsabl)]
+        checks = [
+            ("SABL_AND2 NED", sabl.statistics.ned, limit(limits, "SABL_AND2_ned")),
+            ("SABL_AND2 NSD", sabl.statistics.nsd, limit(limits, "SABL_AND2_nsd")),
+            ("CRSABL_AND2 NED", cr.statistics.ned, limit(limits, "CRSABL_AND2_ned")),
+            ("CRSABL_AND2 NSD", cr.statistics.nsd, limit(limits, "CRSABL_AND2_nsd")),
+            ("gate energy over SABL", ratio(cr.gate, sabl.gate), limit(limits, "energy_ratio")),
+            ("peak current over SABL", ratio(cr.peak, sabl.peak), limit(limits, "peak_current")),
+        ]
+        for name, value, most in checks:
+            verdict = "meets" if within(value, most) else "misses"
+            lines.append(f"{corner}: {name} {value:.6g} {verdict} the limit {most:g}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m efras.study")
-    parser.add_argument("--out", default="build/study", help="folder for the run folders and study.md")
+    parser.add_argument("--out", default="build/study", help="folder for the run folders and the report")
     parser.add_argument("--cells", default="cells", help="folder holding NAME/NAME.cdl")
-    parser.add_argument("--deck", default="benches/delay_ratio.sp")
+    parser.add_argument("--benches", default="benches", help="folder holding delay_ratio.sp and charge_share.sp")
+    parser.add_argument("--limits", default="signoff/efras.limits.toml")
+    parser.add_argument("--extracted", nargs="?", const="build/signoff/efras/netlists", metavar="FOLDER",
+                        help="run energy and delay on the extracted netlists in FOLDER (default: the last sign-off "
+                             "run's)")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners of an --extracted study")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
+    if args.extracted:
+        return extracted_main(args)
 
     try:
         kit = kit_root()
+        limits = read_limits(args.limits)
+        crsabl_cdl = (Path(args.cells) / "CRSABL_AND2" / "CRSABL_AND2.cdl").read_text()
+        committed = committed_network(crsabl_cdl)
         runs = study_runs()
-        print(f"study: {len(runs)} ngspice runs, {args.jobs} at a time", flush=True)
-        figures = run_all(runs, args.out, args.cells, args.deck, kit, max(1, args.jobs))
+        print(f"study: {len(runs)} ngspice runs on the schematics, {args.jobs} at a time", flush=True)
+        figures = run_all(runs, args.out, Netlists(cells=args.cells), args.benches, kit, max(1, args.jobs))
 
-        # Read delays, equalisation and energy
-        delays = {run.corner: delay_result(figures[run], f"delay_ratio.sp at {run.corner}")
-                  for run in runs if run.kind == "delay"}
-        equalisation = {run.corner: equalisation_result(figures[run], f"equalisation at {run.corner}")
+        # Read every figure
+        energy = energy_results(runs, figures)
+        delays = delay_results(runs, figures)
+        shares = charge_share_results(runs, figures, limit(limits, "CRSABL_AND2_charge_share_w"))
+        equalisation = {run.corner: equalisation_result(figures[run], run.label)
                         for run in runs if run.kind == "equalisation"}
         sizing = {gate: sizing_results(gate, figures) for gate in GATES}
         summary = [line for gate in GATES for line in
                    sizing_summary(gate, sizing[gate], (Path(args.cells) / gate / f"{gate}.cdl").read_text())]
+
+        # Choose the network
+        verdicts = verdicts_of(energy, delays, shares, limits)
+        chosen, chosen_energy = choose_network(verdicts)
+        committed_delays = {corner: delays[(corner, committed)] for corner in CORNERS}
+        masking = masking_lines(energy, limits, CORNERS, committed)
+        networks = network_table(verdicts, energy, delays, shares, limits, committed)
+        cycles = cycle_table({"SABL_AND2": energy[(ENERGY_CORNER, "SABL_AND2")],
+                              **{f"CRSABL_AND2 {name}": energy[(ENERGY_CORNER, name)] for name in NETWORKS}})
+        energy_rows = energy_table(energy, {corner: energy[(corner, "SABL_AND2")] for corner in CORNERS})
     except (KitError, StudyError, SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    # Write the report
-    limits = ", ".join(f"{corner} {delay_ratio_limit(result.ratio):.2f}" for corner, result in delays.items())
+    choice = (f"chosen network: {chosen}, gate energy {chosen_energy * 1e15:.2f} fJ at {ENERGY_CORNER}; "
+              f"the schematic holds {committed}")
     report = ["# Schematic study of SABL_AND2 and CRSABL_AND2", "",
               "Made by `python -m efras.study`.", "",
-              "## CLK to output delay", "", *delay_table(delays), "",
-              "## Equalisation of CRSABL_AND2", "", *equalisation_table(equalisation), ""]
+              "## Feedback networks of CRSABL_AND2", "",
+              *[f"- {name}: {network.about}" for name, network in NETWORKS.items()], "",
+              *networks, "", choice, "",
+              f"## Energy per cycle at every corner, {LOAD_FF} fF per output", "", *energy_rows, "",
+              f"## Energy of each cycle at {ENERGY_CORNER}", "", *cycles, "",
+              f"## Masking figures of the committed network ({committed})", "", *[f"- {line}" for line in masking], "",
+              f"## CLK to output delay, committed network ({committed})", "", *delay_table(committed_delays, limits),
+              "", "## Equalisation of CRSABL_AND2", "", *equalisation_table(equalisation), ""]
     for gate in GATES:
         report += [f"## Sizing of {gate}", "", *sizing_table(sizing[gate]), ""]
     report += ["## Sizing summary", "", *[f"- {line}" for line in summary], ""]
     out = Path(args.out)
     (out / "study.md").write_text("\n".join(report))
 
-    print("\n".join(["", *delay_table(delays), "", f"delay_ratio limit: {limits}", "",
-                     *equalisation_table(equalisation), "", *summary, ""]))
+    print("\n".join(["", *networks, "", choice, "", *delay_table(committed_delays, limits), "",
+                     *equalisation_table(equalisation), "", *masking, "", *summary, ""]))
+    print(f"study: wrote {out / 'study.md'}")
+    return 0
+
+
+def extracted_main(args):
+    """Energy and delay on the netlists of a sign-off run."""
+    corners = tuple(corner for corner in args.corners.split(",") if corner)
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown or not corners:
+        print(f"error: unknown corners {', '.join(unknown) or '(none given)'}", file=sys.stderr)
+        return 1
+    out = Path(args.out) / "extracted"
+    try:
+        kit = kit_root()
+        limits = read_limits(args.limits)
+        runs = extracted_runs(corners)
+        print(f"study: {len(runs)} ngspice runs on {args.extracted}, {args.jobs} at a time", flush=True)
+        figures = run_all(runs, out, Netlists(extracted=args.extracted), args.benches, kit, max(1, args.jobs))
+        energy = energy_results(runs, figures)
+        delays = {corner: result for (corner, _), result in delay_results(runs, figures).items()}
+        masking = masking_lines(energy, limits, corners)
+        energy_rows = energy_table(energy, {corner: energy[(corner, "SABL_AND2")] for corner in corners})
+        cycles = cycle_table({gate: energy[(corners[0], gate)] for gate in GATES})
+        netlist = Path(args.extracted) / "CRSABL_AND2.spice"
+        pairs = pair_table(capacitors(netlist.read_text(), str(netlist)))
+    except (KitError, StudyError, SimulationError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    report = ["# Extracted study of SABL_AND2 and CRSABL_AND2", "",
+              f"Made by `python -m efras.study --extracted {args.extracted}`.", "",
+              f"## Energy per cycle, {LOAD_FF} fF per output", "", *energy_rows, "",
+              f"## Energy of each cycle at {corners[0]}", "", *cycles, "",
+              "## Masking figures", "", *[f"- {line}" for line in masking], "",
+              "## CLK to output delay", "", *delay_table(delays, limits), "",
+              "## Wiring capacitance of the matched nets of CRSABL_AND2", "", *pairs, ""]
+    (out / "study.md").write_text("\n".join(report))
+    print("\n".join(["", *energy_rows, "", *masking, "", *delay_table(delays, limits), "", *pairs, ""]))
     print(f"study: wrote {out / 'study.md'}")
     return 0
 
