@@ -16,18 +16,14 @@ MN3 TAIL_Y A W VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MN4 TAIL_YN A_N W VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MN5 W B Z VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MN6 TAIL_YN B_N Z VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-* clocked foot
-MN7 Z CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+* clocked foot, wider than the minimum to hold the delay ratio after extraction
+MN7 Z CLK VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
 * full-swing restorers, pulled up from the other sense node so no current flows from VDD in precharge
 MP4 Y SENSE_Y SENSE_YN VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MN8 Y SENSE_Y VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MP5 Y_N SENSE_YN SENSE_Y VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MN9 Y_N SENSE_YN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-* feedback network: FEEDBACK = Y | Y_N
-MP6 STACK Y VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-MP7 FEEDBACK_N Y_N STACK VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-MN10 FEEDBACK_N Y VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MN11 FEEDBACK_N Y_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MP8 FEEDBACK FEEDBACK_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-MN12 FEEDBACK FEEDBACK_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+* feedback network: each PMOS passes one output to M1's gate while the other output is low
+MP6 FEEDBACK Y_N Y VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+MP7 FEEDBACK Y Y_N VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 .ENDS

@@ -56,10 +56,10 @@ box 2.0um 0.0um 2.16um 0.55um; paint metal1
 box 2.51um 0.5um 2.67um 3.28um; paint metal1
 box 2.255um 3.02um 2.67um 3.28um; paint metal1
 box 1.49um 0.5um 1.65um 3.28um; paint metal1
-box 1.06um 1.33um 1.36um 1.63um; paint poly
-box 1.13um 1.4um 1.29um 1.56um; paint pc
-box 1.08um 1.4um 1.34um 1.56um; paint metal1
-box 1.21um 1.4um 1.57um 1.56um; paint metal1
+box 1.135um 1.33um 1.435um 1.63um; paint poly
+box 1.205um 1.4um 1.365um 1.56um; paint pc
+box 1.155um 1.4um 1.415um 1.56um; paint metal1
+box 1.285um 1.4um 1.57um 1.56um; paint metal1
 box 3.74um 0.48um 3.9um 1.08um; paint metal1
 box 3.235um 0.85um 3.535um 1.15um; paint poly
 box 3.305um 0.92um 3.465um 1.08um; paint pc
@@ -91,10 +91,10 @@ box 7.44um 0.0um 7.6um 0.55um; paint metal1
 box 6.93um 0.5um 7.09um 3.28um; paint metal1
 box 6.93um 3.02um 7.345um 3.28um; paint metal1
 box 7.95um 0.5um 8.11um 3.28um; paint metal1
-box 8.24um 1.33um 8.54um 1.63um; paint poly
-box 8.31um 1.4um 8.47um 1.56um; paint pc
-box 8.26um 1.4um 8.52um 1.56um; paint metal1
-box 8.03um 1.4um 8.39um 1.56um; paint metal1
+box 8.165um 1.33um 8.465um 1.63um; paint poly
+box 8.235um 1.4um 8.395um 1.56um; paint pc
+box 8.185um 1.4um 8.445um 1.56um; paint metal1
+box 8.03um 1.4um 8.315um 1.56um; paint metal1
 box 5.7um 0.48um 5.86um 1.08um; paint metal1
 box 6.065um 0.85um 6.365um 1.15um; paint poly
 box 6.135um 0.92um 6.295um 1.08um; paint pc
@@ -116,16 +116,16 @@ box 3.445um 6.57um 3.605um 6.73um; paint ndc
 box 3.445um 6.52um 3.605um 6.78um; paint metal1
 box 3.955um 6.57um 4.115um 6.73um; paint ndc
 box 3.955um 6.52um 4.115um 6.78um; paint metal1
-box 4.395um 6.5um 5.205um 6.8um; paint ndiff
-box 4.735um 6.32um 4.865um 6.98um; paint poly
+box 4.395um 6.35um 5.135um 6.8um; paint ndiff
+box 4.735um 6.17um 4.865um 6.98um; paint poly
 box 4.905um 6.5um 5.715um 6.8um; paint ndiff
 box 5.245um 6.32um 5.375um 6.98um; paint poly
 box 5.415um 6.5um 6.365um 6.8um; paint ndiff
 box 5.755um 6.32um 5.885um 6.98um; paint poly
 box 6.065um 6.5um 7.015um 6.8um; paint ndiff
 box 6.545um 6.32um 6.675um 6.98um; paint poly
-box 4.465um 6.57um 4.625um 6.73um; paint ndc
-box 4.465um 6.52um 4.625um 6.78um; paint metal1
+box 4.465um 6.42um 4.625um 6.73um; paint ndc
+box 4.465um 6.37um 4.625um 6.78um; paint metal1
 box 4.975um 6.57um 5.135um 6.73um; paint ndc
 box 4.975um 6.52um 5.135um 6.78um; paint metal1
 box 5.485um 6.57um 5.645um 6.73um; paint ndc
@@ -138,9 +138,9 @@ box 4.465um 6.73um 4.625um 7.56um; paint metal1
 box 4.975um 6.73um 5.135um 7.12um; paint metal1
 box 6.785um 6.73um 6.945um 7.12um; paint metal1
 box 5.055um 6.96um 6.865um 7.12um; paint metal1
-box 3.955um 6.18um 4.115um 6.68um; paint metal1
-box 5.485um 6.18um 5.645um 6.68um; paint metal1
-box 4.035um 6.18um 5.565um 6.34um; paint metal1
+box 3.955um 6.03um 4.115um 6.68um; paint metal1
+box 5.485um 6.03um 5.645um 6.68um; paint metal1
+box 4.035um 6.03um 5.565um 6.19um; paint metal1
 box 3.445um 6.2um 3.605um 6.68um; paint metal1
 box 3.235um 6.13um 3.535um 6.43um; paint poly
 box 3.305um 6.2um 3.465um 6.36um; paint pc
@@ -152,111 +152,103 @@ box 6.085um 6.2um 6.345um 6.36um; paint metal1
 box 6.135um 6.28um 6.295um 6.68um; paint metal1
 box 3.32um 1.0um 3.45um 6.28um; paint poly
 box 6.15um 1.0um 6.28um 6.28um; paint poly
-box 4.735um 3.3um 4.865um 6.5um; paint poly
-box 3.715um 4.45um 3.845um 6.5um; paint poly
-box 3.63um 4.3um 3.93um 4.6um; paint poly
-box 3.7um 4.37um 3.86um 4.53um; paint pc
-box 3.7um 4.32um 3.86um 4.58um; paint metal1
-box 3.665um 4.18um 3.895um 4.58um; paint metal1
-box 4.735um 4.45um 4.865um 6.5um; paint poly
-box 4.65um 4.3um 4.95um 4.6um; paint poly
-box 4.72um 4.37um 4.88um 4.53um; paint pc
-box 4.72um 4.32um 4.88um 4.58um; paint metal1
-box 4.685um 4.18um 4.915um 4.58um; paint metal1
-box 5.245um 4.45um 5.375um 6.5um; paint poly
-box 5.16um 4.3um 5.46um 4.6um; paint poly
-box 5.23um 4.37um 5.39um 4.53um; paint pc
-box 5.23um 4.32um 5.39um 4.58um; paint metal1
-box 5.195um 4.18um 5.425um 4.58um; paint metal1
-box 5.755um 4.45um 5.885um 6.5um; paint poly
-box 5.67um 4.3um 5.97um 4.6um; paint poly
-box 5.74um 4.37um 5.9um 4.53um; paint pc
-box 5.74um 4.32um 5.9um 4.58um; paint metal1
-box 5.705um 4.18um 5.935um 4.58um; paint metal1
-box 6.545um 4.45um 6.675um 6.5um; paint poly
-box 6.46um 4.3um 6.76um 4.6um; paint poly
-box 6.53um 4.37um 6.69um 4.53um; paint pc
-box 6.53um 4.32um 6.69um 4.58um; paint metal1
-box 6.495um 4.18um 6.725um 4.58um; paint metal1
-box 7.475um 6.78um 8.285um 7.08um; paint ndiff
-box 7.815um 6.6um 7.945um 7.26um; paint poly
-box 7.985um 6.78um 8.795um 7.08um; paint ndiff
-box 8.325um 6.6um 8.455um 7.26um; paint poly
-box 7.545um 6.85um 7.705um 7.01um; paint ndc
-box 7.545um 6.8um 7.705um 7.06um; paint metal1
-box 8.055um 6.85um 8.215um 7.01um; paint ndc
-box 8.055um 6.8um 8.215um 7.06um; paint metal1
-box 8.565um 6.85um 8.725um 7.01um; paint ndc
-box 8.565um 6.8um 8.725um 7.06um; paint metal1
-box 7.475um 4.26um 8.285um 4.56um; paint pdiff
-box 7.815um 4.08um 7.945um 4.74um; paint poly
-box 7.985um 4.26um 8.795um 4.56um; paint pdiff
-box 8.325um 4.08um 8.455um 4.74um; paint poly
-box 7.545um 4.33um 7.705um 4.49um; paint pdc
-box 7.545um 4.28um 7.705um 4.54um; paint metal1
-box 8.055um 4.33um 8.215um 4.49um; paint pdc
-box 8.055um 4.28um 8.215um 4.54um; paint metal1
-box 8.565um 4.33um 8.725um 4.49um; paint pdc
-box 8.565um 4.28um 8.725um 4.54um; paint metal1
-box 7.815um 4.56um 7.945um 6.78um; paint poly
-box 0.805um 6.78um 1.615um 7.08um; paint ndiff
-box 1.145um 6.6um 1.275um 7.26um; paint poly
-box 0.875um 6.85um 1.035um 7.01um; paint ndc
-box 0.875um 6.8um 1.035um 7.06um; paint metal1
-box 1.385um 6.85um 1.545um 7.01um; paint ndc
-box 1.385um 6.8um 1.545um 7.06um; paint metal1
-box 0.805um 4.26um 1.615um 4.56um; paint pdiff
-box 1.145um 4.08um 1.275um 4.74um; paint poly
-box 0.875um 4.33um 1.035um 4.49um; paint pdc
-box 0.875um 4.28um 1.035um 4.54um; paint metal1
-box 1.385um 4.33um 1.545um 4.49um; paint pdc
-box 1.385um 4.28um 1.545um 4.54um; paint metal1
-box 1.145um 1.48um 1.275um 6.78um; paint poly
-box 8.325um 1.48um 8.455um 6.78um; paint poly
-box 8.055um 7.01um 8.215um 7.56um; paint metal1
-box 0.875um 7.01um 1.035um 7.56um; paint metal1
-box 8.055um 3.78um 8.215um 4.33um; paint metal1
-box 7.19um 4.41um 7.32um 6.93um; paint poly
-box 7.105um 6.78um 7.405um 7.08um; paint poly
-box 7.175um 6.85um 7.335um 7.01um; paint pc
-box 7.125um 6.85um 7.385um 7.01um; paint metal1
-box 7.255um 6.85um 7.625um 7.01um; paint metal1
-box 7.105um 4.26um 7.405um 4.56um; paint poly
-box 7.175um 4.33um 7.335um 4.49um; paint pc
-box 7.125um 4.33um 7.385um 4.49um; paint metal1
-box 7.255um 4.33um 7.625um 4.49um; paint metal1
-box 7.105um 5.03um 7.405um 5.33um; paint poly
-box 7.175um 5.1um 7.335um 5.26um; paint pc
-box 7.125um 5.1um 7.385um 5.26um; paint metal1
-box 4.11um 5.03um 4.41um 5.33um; paint poly
-box 4.18um 5.1um 4.34um 5.26um; paint pc
-box 4.13um 5.1um 4.39um 5.26um; paint metal1
-box 4.26um 5.1um 7.255um 5.26um; paint metal1
-box 7.73um 5.37um 8.03um 5.67um; paint poly
-box 7.8um 5.44um 7.96um 5.6um; paint pc
-box 7.75um 5.44um 8.01um 5.6um; paint metal1
-box 8.565um 5.44um 8.725um 6.96um; paint metal1
-box 1.385um 5.44um 1.545um 6.96um; paint metal1
-box 0.875um 4.38um 1.035um 5.6um; paint metal1
-box 0.955um 5.44um 8.645um 5.6um; paint metal1
-box 1.385um 4.38um 1.545um 4.92um; paint metal1
-box 8.565um 4.38um 8.725um 4.92um; paint metal1
-box 1.465um 4.76um 8.645um 4.92um; paint metal1
+box 4.735um 3.3um 4.865um 6.35um; paint poly
+box 3.715um 4.41um 3.845um 6.5um; paint poly
+box 3.63um 4.26um 3.93um 4.56um; paint poly
+box 3.7um 4.33um 3.86um 4.49um; paint pc
+box 3.7um 4.28um 3.86um 4.54um; paint metal1
+box 3.655um 4.18um 3.905um 4.54um; paint metal1
+box 4.735um 4.41um 4.865um 6.5um; paint poly
+box 4.65um 4.26um 4.95um 4.56um; paint poly
+box 4.72um 4.33um 4.88um 4.49um; paint pc
+box 4.72um 4.28um 4.88um 4.54um; paint metal1
+box 4.675um 4.18um 4.925um 4.54um; paint metal1
+box 5.245um 4.41um 5.375um 6.5um; paint poly
+box 5.16um 4.26um 5.46um 4.56um; paint poly
+box 5.23um 4.33um 5.39um 4.49um; paint pc
+box 5.23um 4.28um 5.39um 4.54um; paint metal1
+box 5.185um 4.18um 5.435um 4.54um; paint metal1
+box 5.755um 4.41um 5.885um 6.5um; paint poly
+box 5.67um 4.26um 5.97um 4.56um; paint poly
+box 5.74um 4.33um 5.9um 4.49um; paint pc
+box 5.74um 4.28um 5.9um 4.54um; paint metal1
+box 5.695um 4.18um 5.945um 4.54um; paint metal1
+box 6.545um 4.41um 6.675um 6.5um; paint poly
+box 6.46um 4.26um 6.76um 4.56um; paint poly
+box 6.53um 4.33um 6.69um 4.49um; paint pc
+box 6.53um 4.28um 6.69um 4.54um; paint metal1
+box 6.485um 4.18um 6.735um 4.54um; paint metal1
+box 0.88um 4.26um 1.69um 4.56um; paint pdiff
+box 1.22um 4.08um 1.35um 4.74um; paint poly
+box 0.95um 4.33um 1.11um 4.49um; paint pdc
+box 0.95um 4.28um 1.11um 4.54um; paint metal1
+box 1.46um 4.33um 1.62um 4.49um; paint pdc
+box 1.46um 4.28um 1.62um 4.54um; paint metal1
+box 1.22um 1.48um 1.35um 5.85um; paint poly
+box 0.815um 4.28um 1.11um 4.54um; paint metal1
+box 0.815um 4.28um 0.975um 5.78um; paint metal1
+box 1.54um 4.33um 1.91um 4.49um; paint metal1
+box 1.76um 4.26um 2.06um 4.56um; paint poly
+box 1.83um 4.33um 1.99um 4.49um; paint pc
+box 1.78um 4.33um 2.04um 4.49um; paint metal1
+box 1.54um 6.09um 1.91um 6.25um; paint metal1
+box 1.76um 6.02um 2.06um 6.32um; paint poly
+box 1.83um 6.09um 1.99um 6.25um; paint pc
+box 1.78um 6.09um 2.04um 6.25um; paint metal1
+box 1.46um 6.04um 1.62um 6.3um; paint metal1
+box 1.845um 4.41um 1.975um 6.17um; paint poly
+box 1.76um 5.14um 2.06um 5.44um; paint poly
+box 1.83um 5.21um 1.99um 5.37um; paint pc
+box 1.78um 5.21um 2.04um 5.37um; paint metal1
+box 7.91um 4.26um 8.72um 4.56um; paint pdiff
+box 8.25um 4.08um 8.38um 4.74um; paint poly
+box 7.98um 4.33um 8.14um 4.49um; paint pdc
+box 7.98um 4.28um 8.14um 4.54um; paint metal1
+box 8.49um 4.33um 8.65um 4.49um; paint pdc
+box 8.49um 4.28um 8.65um 4.54um; paint metal1
+box 8.25um 1.48um 8.38um 5.85um; paint poly
+box 8.49um 4.28um 8.785um 4.54um; paint metal1
+box 8.625um 4.28um 8.785um 5.78um; paint metal1
+box 7.69um 4.33um 8.06um 4.49um; paint metal1
+box 7.54um 4.26um 7.84um 4.56um; paint poly
+box 7.61um 4.33um 7.77um 4.49um; paint pc
+box 7.56um 4.33um 7.82um 4.49um; paint metal1
+box 7.69um 6.09um 8.06um 6.25um; paint metal1
+box 7.54um 6.02um 7.84um 6.32um; paint poly
+box 7.61um 6.09um 7.77um 6.25um; paint pc
+box 7.56um 6.09um 7.82um 6.25um; paint metal1
+box 7.98um 6.04um 8.14um 6.3um; paint metal1
+box 7.625um 4.41um 7.755um 6.17um; paint poly
+box 7.54um 5.14um 7.84um 5.44um; paint poly
+box 7.61um 5.21um 7.77um 5.37um; paint pc
+box 7.56um 5.21um 7.82um 5.37um; paint metal1
+box 8.165um 4.73um 8.465um 5.03um; paint poly
+box 8.235um 4.8um 8.395um 4.96um; paint pc
+box 8.185um 4.8um 8.445um 4.96um; paint metal1
+box 0.895um 4.8um 8.315um 4.96um; paint metal1
+box 1.135um 5.55um 1.435um 5.85um; paint poly
+box 1.205um 5.62um 1.365um 5.78um; paint pc
+box 1.155um 5.62um 1.415um 5.78um; paint metal1
+box 1.285um 5.62um 8.705um 5.78um; paint metal1
+box 1.91um 5.21um 7.69um 5.37um; paint metal1
+box 4.11um 5.14um 4.41um 5.44um; paint poly
+box 4.18um 5.21um 4.34um 5.37um; paint pc
+box 4.13um 5.21um 4.39um 5.37um; paint metal1
 box 4.735um 0.78um 4.865um 2.34um; paint poly
 box 4.195um 2.21um 5.405um 2.34um; paint poly
 box 5.275um 2.21um 5.405um 3.56um; paint poly
-box 4.195um 2.21um 4.325um 5.18um; paint poly
+box 4.195um 2.21um 4.325um 5.85um; paint poly
 box 0.0um -0.22um 9.6um 0.22um; paint metal1
 box 0.0um -0.15um 9.6um 0.15um; paint psd
 box 0.0um 7.34um 9.6um 7.78um; paint metal1
 box 0.0um 7.41um 9.6um 7.71um; paint psd
 box 0.0um 3.56um 9.6um 4.0um; paint metal1
-box 0.0um 3.63um 1.075um 3.93um; paint nsd
-box 1.345um 3.63um 3.25um 3.93um; paint nsd
+box 0.0um 3.63um 1.15um 3.93um; paint nsd
+box 1.42um 3.63um 3.25um 3.93um; paint nsd
 box 3.52um 3.63um 4.125um 3.93um; paint nsd
 box 4.935um 3.63um 6.08um 3.93um; paint nsd
-box 6.35um 3.63um 8.255um 3.93um; paint nsd
-box 8.525um 3.63um 9.6um 3.93um; paint nsd
+box 6.35um 3.63um 8.18um 3.93um; paint nsd
+box 8.45um 3.63um 9.6um 3.93um; paint nsd
 box 0.16um -0.08um 0.32um 0.08um; paint psc
 box 0.64um -0.08um 0.8um 0.08um; paint psc
 box 1.12um -0.08um 1.28um 0.08um; paint psc
@@ -321,27 +313,27 @@ label Y c metal1
 port make 2
 port use signal
 port class output
-box 3.665um 4.18um 3.895um 4.58um
+box 3.655um 4.18um 3.905um 4.54um
 label A c metal1
 port make 3
 port use signal
 port class input
-box 4.685um 4.18um 4.915um 4.58um
+box 4.675um 4.18um 4.925um 4.54um
 label CLK c metal1
 port make 4
 port use signal
 port class input
-box 5.195um 4.18um 5.425um 4.58um
+box 5.185um 4.18um 5.435um 4.54um
 label B c metal1
 port make 5
 port use signal
 port class input
-box 5.705um 4.18um 5.935um 4.58um
+box 5.695um 4.18um 5.945um 4.54um
 label A_N c metal1
 port make 6
 port use signal
 port class input
-box 6.495um 4.18um 6.725um 4.58um
+box 6.485um 4.18um 6.735um 4.54um
 label B_N c metal1
 port make 7
 port use signal
@@ -372,13 +364,13 @@ box 2.91um 1.4um 3.07um 1.56um
 label SENSE_YN c metal1
 box 5.055um 6.96um 6.865um 7.12um
 label Z c metal1
-box 4.035um 6.18um 5.565um 6.34um
+box 4.035um 6.03um 5.565um 6.19um
 label W c metal1
 box 3.385um 6.2um 3.525um 6.36um
 label TAIL_Y c metal1
 box 6.135um 6.2um 6.295um 6.36um
 label TAIL_YN c metal1
-box 4.26um 5.1um 7.255um 5.26um
+box 1.91um 5.21um 7.69um 5.37um
 label FEEDBACK c metal1
 
 # pSD band instances

@@ -10,10 +10,9 @@ EQUALISE_P = 0.60
 SENSE_N, SENSE_P = 0.30, 0.30
 M1_N, M1_LENGTH = 0.30, 0.13
 NETWORK_N = 0.30
-FOOT_N = 0.30
+FOOT_N = 0.45
 RESTORE_N, RESTORE_P = 0.30, 0.30
-NOR_N, NOR_P = 0.30, 0.30
-INVERTER_N, INVERTER_P = 0.30, 0.30
+FEEDBACK_P = 0.30
 
 
 class Columns:
@@ -59,23 +58,21 @@ class Columns:
         self.output = self.restore_gate + length + contact_gap
         output_riser = self.output + diffusion_end + p.poly_to_diffusion + length / 2
 
-        # Place the feedback block after the network, with its Y gate on the Y riser. The Y_N half of the
-        # NOR2 mirrors that half onto the Y_N riser.
-        pad_metal = cut / 2 + p.metal_end
-        pole = max(self.z_right + cut / 2 + p.metal_space + pad_metal,
-                   self.z_right + diffusion_end + p.poly_to_diffusion + p.pad)
-        block_riser = pole + p.pad + p.poly_to_diffusion + diffusion_end + 3 * contact_gap + 1.5 * length
-        self.output_riser = cell.snap_up(max(output_riser, block_riser))
-        self.nor_y = self.output_riser - length / 2
-        self.block_supply = self.nor_y - contact_gap
-        self.inverter = self.block_supply - contact_gap - length
-        self.block_feedback = self.inverter - contact_gap
-        self.pole = self.block_feedback - diffusion_end - p.poly_to_diffusion - p.pad
-        self.nor_outer = self.nor_y + length + contact_gap
-        self.nor_inner = self.block_supply
-        right_edge = self.nor_outer + diffusion_end + cell.diffusion_clearance
+        # Put a feedback PMOS on each output riser, with the FEEDBACK jumper inside its drain. The jumper's
+        # poly contact also keeps Gat.b from the B_N input contact.
+        jumper_least = self.b_n + length / 2 + 2 * p.pad + p.poly_space
+        jumper_riser = jumper_least + p.pad + p.poly_to_diffusion + diffusion_end + contact_gap + length / 2
+        self.output_riser = cell.snap_up(max(output_riser, jumper_riser))
+        self.feedback_drain = self.output_riser - length / 2 - contact_gap
+        self.feedback_source = self.output_riser + length / 2 + contact_gap
+        self.jumper = self.feedback_drain - diffusion_end - p.poly_to_diffusion - p.pad
+
+        # Jog each source column outward, clear of the other output's riser contact
+        self.jog = self.output_riser + cut / 2 + p.metal_end + p.metal_space + cut / 2
+        right_edge = max(self.feedback_source + diffusion_end + cell.diffusion_clearance,
+                         self.jog + cut / 2 + cell.edge_clearance("M1.b"))
         if right_edge > cell.width / 2 + 1e-6:
-            raise ValueError(f"{cell.name}: feedback block needs {2 * right_edge:.3f} um")
+            raise ValueError(f"{cell.name}: feedback PMOS pair needs {2 * right_edge:.3f} um")
 
 
 def sense_row(cell, p, c):
@@ -150,7 +147,7 @@ def sense_row(cell, p, c):
     return {"tail_via": tail_via, "output_via": low_trunk}
 
 
-def feed_m1_gate(cell, p, c, landing):
+def feed_m1_gate(cell, p, c, end):
     """Hook M1's gate to FEEDBACK, which comes down the left riser from its track in the top row."""
     half = cell.bottom
     length = p.length
@@ -166,17 +163,15 @@ def feed_m1_gate(cell, p, c, landing):
     # Stop the right riser short of the tap. It is drawn only so both sense nodes pass the same poly.
     p.poly_column(half, c.feedback, join_bottom, cell.row - cell.tap_half_height - p.poly_to_diffusion)
 
-    # Run the left riser under the VDD rail up to the feedback track
-    p.poly_column(half, -c.feedback, join_bottom, cell.height - landing)
+    # Run the left riser under the VDD rail, through the FEEDBACK track to the end of the output risers
+    p.poly_column(half, -c.feedback, join_bottom, cell.height - end)
 
 
 def network_row(cell, p, c, bottom):
-    """Top row: pull-down network with the foot under the clock riser, then the NOR2 and inverter."""
+    """Top row: pull-down network with the foot under the clock riser, a feedback PMOS at each end."""
     half = cell.top
-    rows = p.rows
     cut, enclosure, length, pad = p.cut, p.enclosure, p.length, p.pad
-    n_low, p_high = rows.n_low, rows.p_high
-    space = cut + p.metal_space
+    p_high = p.rows.p_high
     height = cell.height
 
     # Lift the network by one track, so Z can run below it. Z runs along the VSS rail for more than a
@@ -192,16 +187,6 @@ def network_row(cell, p, c, bottom):
                      [(p.x(-length / 2), length, FOOT_N), (p.x(c.b), length, NETWORK_N),
                       (p.x(c.a_n), length, NETWORK_N), (p.x(c.b_n), length, NETWORK_N)], [True] * 5)
 
-    # Stack the tracks above the block's contacts. FEEDBACK runs between FEEDBACK_N and STACK, and the
-    # track below FEEDBACK_N is left empty, so W never runs beside FEEDBACK.
-    tallest = max(NOR_N, INVERTER_N)
-    block_track = n_low + tallest - enclosure + p.metal_end + p.metal_space + cut / 2
-    feedback_n_track = block_track + 3 * space
-    feedback_track = feedback_n_track + space
-    stack_track = feedback_n_track + 2 * space
-    pin_via = stack_track + cut / 2 + p.metal_space + cut / 2 + p.metal_end
-    pin_top = cell.row - cell.rail_half_width - p.metal_space
-
     # Tie the foot's source to VSS
     p.metal_column(half, c.ground, 0, network_low + enclosure)
 
@@ -212,11 +197,27 @@ def network_row(cell, p, c, bottom):
     cell.label("Z", "metal1", half.box(p.x(c.z_foot), z_track - cut / 2, p.x(c.z_right), z_track + cut / 2))
 
     # Join W on the lowest track above the network, which crosses only the foot and B
-    w_track = network_metal_top + p.metal_space + cut / 2
+    foot_metal_top = network_low + FOOT_N - enclosure + p.metal_end
+    w_track = max(network_metal_top, foot_metal_top) + p.metal_space + cut / 2
     for x in (c.w_left, c.w_right):
         p.metal_column(half, x, network_metal_top - cut, w_track + cut / 2)
     p.metal_row(half, c.w_left, c.w_right, w_track)
     cell.label("W", "metal1", half.box(p.x(c.w_left), w_track - cut / 2, p.x(c.w_right), w_track + cut / 2))
+
+    # Spread Y_N, FEEDBACK and Y evenly between W and the feedback PMOS contacts, and put the input contacts
+    # in line with those. FEEDBACK runs between the outputs, so it couples to both alike, and the wide gaps
+    # keep down the load that FEEDBACK adds to the rising output.
+    contact_y = p_high - FEEDBACK_P / 2
+    contact_low = p_high - FEEDBACK_P + enclosure - p.metal_end
+    contact_high = p_high - enclosure + p.metal_end
+    gap = cell.snap_down((contact_low - (w_track + cut / 2) - 3 * cut) / 4)
+    if gap < p.metal_space - 1e-6:
+        raise ValueError(f"{cell.name}: no room for the output and feedback tracks")
+    y_n_track = w_track + cut + gap
+    feedback_track = y_n_track + cut + gap
+    y_track = feedback_track + cut + gap
+    poly_end = y_n_track - pad
+    pin_top = cell.row - cell.rail_half_width - p.metal_space
 
     # Land TAIL_Y beside its contact and TAIL_YN straight onto its contact
     tail_via = network_top + p.poly_to_diffusion + pad
@@ -236,62 +237,44 @@ def network_row(cell, p, c, bottom):
 
     # Contact the inputs above the tracks. This list is the only place that assigns A and A_N to their gates.
     for name, x in (("A", c.a), ("CLK", -length / 2), ("B", c.b), ("A_N", c.a_n), ("B_N", c.b_n)):
-        p.input_pin(half, name, x + length / 2, network_top, pin_via, pin_top)
+        p.input_pin(half, name, x + length / 2, network_top, contact_y, pin_top)
 
-    # Draw the inverter and the Y half of the NOR2 on the Y riser
-    block = [(p.x(c.inverter), length), (p.x(c.nor_y), length)]
-    n_widths = (INVERTER_N, NOR_N)
-    p_widths = (INVERTER_P, NOR_P)
-    _, n_metals = cell.mixed_strip(half, "n", n_low, [(x, l, w) for (x, l), w in zip(block, n_widths)],
-                                   [True] * 3)
-    _, p_metals = cell.mixed_strip(half, "p", p_high, [(x, l, w) for (x, l), w in zip(block, p_widths)],
-                                   [True] * 3, high=True)
-    p.poly_column(half, c.inverter + length / 2, n_low + INVERTER_N, p_high - INVERTER_P)
-
-    # Draw the Y_N half of the NOR2 on the Y_N riser
-    y_n_gate = [(p.x(-c.output_riser - length / 2), length, NOR_N)]
-    cell.mixed_strip(half, "n", n_low, y_n_gate, [True, True])
-    cell.mixed_strip(half, "p", p_high, y_n_gate, [True, True], high=True)
-
-    # Run both output risers through their NOR2 gates
+    # Draw MP6 on the Y_N riser and MP7 on the Y riser. Both risers end at the Y_N contact, so each one
+    # passes under the other output's track.
     for side in (-1, 1):
-        x = side * c.output_riser
-        p.box(cell.bottom, "poly", x - length / 2, bottom["output_via"], x + length / 2, height - (n_low + NOR_N))
+        riser = side * c.output_riser
+        cell.strip(half, "p", p_high - FEEDBACK_P, p_high, [(p.x(riser - length / 2), length)], [True, True])
+        p.box(cell.bottom, "poly", riser - length / 2, bottom["output_via"], riser + length / 2, height - poly_end)
 
-    # Tie the block's sources to the rails
-    for x in (c.block_supply, -c.nor_outer):
-        p.metal_column(half, x, 0, n_low + enclosure)
-    p.metal_column(half, c.block_supply, p_high - enclosure, cell.row)
+        # Jog the source out past the riser contact. Both source columns reach down to the Y_N track, so the
+        # outputs carry the same metal.
+        source, jog = side * c.feedback_source, side * c.jog
+        p.box(half, "metal1", source - side * cut / 2, contact_low, jog + side * cut / 2, contact_high)
+        p.metal_column(half, jog, y_n_track - cut / 2, contact_high)
 
-    # Join the inverter drains through a poly pole, so FEEDBACK_N can pass over it on Metal1
-    n_contact_y = n_low + INVERTER_N / 2
-    p_contact_y = p_high - INVERTER_P / 2
-    p.poly_column(half, c.pole, n_contact_y, p_contact_y)
-    for y in (n_contact_y, p_contact_y):
-        p.via(half, c.pole, y)
-        p.metal_row(half, c.pole, c.block_feedback, y)
+        # Bring the drain inward and under the Y track on a poly jumper. The drain's metal and the jumper's
+        # contact are mirrored about the FEEDBACK track below Y_N, so FEEDBACK couples to both outputs alike.
+        jumper, drain = side * c.jumper, side * c.feedback_drain
+        mirror_y = 2 * feedback_track - contact_y
+        for y in (contact_y, mirror_y):
+            p.metal_row(half, jumper, drain, y)
+            p.via(half, jumper, y)
+        p.metal_column(half, drain, 2 * feedback_track - contact_high, 2 * feedback_track - contact_low)
+        p.poly_column(half, jumper, mirror_y, contact_y)
+        p.via(half, jumper, feedback_track)
 
-    # Bring FEEDBACK from the block to the left feedback riser
-    p.via(half, c.pole, feedback_track)
+    # Take Y from its riser to the source of MP6, and Y_N from its riser to the source of MP7
+    p.via(half, c.output_riser, y_track)
+    p.metal_row(half, -c.jog, c.output_riser, y_track)
+    p.via(half, -c.output_riser, y_n_track)
+    p.metal_row(half, -c.output_riser, c.jog, y_n_track)
+
+    # Join the drains on the FEEDBACK track and land it on the left feedback riser
+    p.metal_row(half, -c.jumper, c.jumper, feedback_track)
     p.via(half, -c.feedback, feedback_track)
-    p.metal_row(half, -c.feedback, c.pole, feedback_track)
-    cell.label("FEEDBACK", "metal1", half.box(p.x(-c.feedback), feedback_track - cut / 2,
-                                              p.x(c.pole), feedback_track + cut / 2))
-
-    # Join FEEDBACK_N across the cell
-    n_metal_top = n_metals[2][1]
-    p_metal_low = p_metals[2][0]
-    p.via(half, c.inverter + length / 2, feedback_n_track)
-    p.metal_column(half, c.nor_outer, n_metal_top - cut, feedback_n_track + cut / 2)
-    p.metal_column(half, -c.nor_inner, n_metal_top - cut, feedback_n_track + cut / 2)
-    p.metal_column(half, -c.nor_outer, feedback_n_track - cut / 2, p_metal_low + cut)
-    p.metal_row(half, -c.nor_outer, c.nor_outer, feedback_n_track)
-
-    # Join STACK across the cell
-    for x in (-c.nor_inner, c.nor_outer):
-        p.metal_column(half, x, stack_track - cut / 2, p_metal_low + cut)
-    p.metal_row(half, -c.nor_inner, c.nor_outer, stack_track)
-    return {"feedback": feedback_track}
+    cell.label("FEEDBACK", "metal1", half.box(p.x(-c.jumper), feedback_track - cut / 2,
+                                              p.x(c.jumper), feedback_track + cut / 2))
+    return {"poly_end": poly_end}
 
 
 def build_crsabl_and2(kit):
@@ -300,7 +283,7 @@ def build_crsabl_and2(kit):
     c = Columns(cell, p)
     bottom = sense_row(cell, p, c)
     top = network_row(cell, p, c, bottom)
-    feed_m1_gate(cell, p, c, top["feedback"])
+    feed_m1_gate(cell, p, c, top["poly_end"])
 
     # Break the well tap under the clock, feedback, tail and output risers
     length = p.length
