@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds the findings of the design review of the architecture (R1 to R14) and of a second review of the plan (S1 to S6), which read the plan and ran no simulation. Every row names the bench, check or run that covers it, and a row whose part is not built yet names that part and stands on the pending list (``signoff/pending``) until the part lands. When you land a part, you update its rows here and its entries in the pending list together.
+This table holds the findings of the design review of the architecture (R1 to R14), of a second review of the plan (S1 to S6), which read the plan and ran no simulation, and of later reviews that probed the landed cells with their own decks or the kit's DRC (R15 to R20). Every row names the bench, check or run that covers it, and a row whose part is not built yet names that part and stands on the pending list (``signoff/pending``) until the part lands. When you land a part, you update its rows here and its entries in the pending list together.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - high
      - The feedback_open patch tied the gate of M1 to VSS. The feedback network holds M1 off anyway while charge is shared, so the patched gate behaves like a correct one and the fault is never caught.
      - The patch cuts the gate of M1 from the feedback network and ties it to VDD. That is the plain SABL arrangement shown failing in Charge Recycling Sense Amplifier Based Logic (Tiri, Verbauwhede), section 2.5.
-     - The ``feedback_open`` fault, ``tests/faults/feedback_open.patch``, which must fail ``spec:CRSABL_AND2_charge_share``. See the specification results for what it does on the drawn gate.
+     - The ``feedback_open`` fault, ``tests/faults/feedback_open.patch``, which must fail ``spec:CRSABL_AND2_charge_share``. With the pass-pair network the signoff faults check catches it, at ss_hot and -40 C.
    * - R3
      - medium
      - The fault entries had no build step. Because signoff copies the built GDS and netlist, a patch to the layout generator would never reach LVS or a bench, and all three faults would pass unseen.
@@ -82,6 +82,36 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - The array clock had a kit IOPadIn path in parallel with its LSDN_X1 path, which puts two drivers on one net.
      - A kit sg13g2_mux2_1 under a static control selects one path. Following S3, that control enters through an sg13g2_IOPadIn.
      - Die LVS and the die bench. Not built yet, listed as pending. Comes with the die part.
+   * - R15
+     - medium
+     - An ideal clock source gives no usable clock energy, because a ramp source hands back most of the charge it puts into the gate's CLK pin. energy_ratio would then leave out the clock part of the gate energy E_tot.
+     - CLK comes from a driver inverter on a supply of its own. The gate's clock energy is that supply's energy per cycle less the same driver's with the CLK pin removed, and the data drivers are treated the same way.
+     - The energy_ratio bench, with its clock energy compared once with C_clk VDD^2 from the charge the driver moves into the CLK pin. Not built yet, listed as pending under ``efras:spec:energy_ratio``. Comes with the energy masking rows part.
+   * - R16
+     - high
+     - The NOR2 of CRSABL_AND2's first feedback network had a series PMOS node (STACK) that discharged only in cycles where Y rose. On the extracted gate at tt its NED was 0.064 and its NSD 0.022, and its own energy was 1.57 times SABL_AND2's (``python -m efras.study --extracted`` on the netlists of the sign-off run at d2ff542).
+     - The feedback network is symmetric in Y and Y_N and has no node whose charge depends on which output rose.
+     - ``python -m efras.study`` compares four networks on the schematics and picks the pass pair, which has no such node. ``python -m efras.study --extracted`` on the committed gate gives NED 0.016 and NSD 0.0048 at tt, and NSD 0.0050001 at ss_hot, a miss by a hair, with the gate energy at 1.01 of SABL_AND2's, a miss too. The specification results, section Feedback network of CRSABL_AND2, give both runs. The sign-off energy rows come with the energy masking rows part and stand in pending, with these values, until then.
+   * - R17
+     - high
+     - signoff's abutment check stacks cells R0 over R0 only. The kit's DRC on every ordered pair of built cells, in R0 and MX and slid by up to three sites, found LSDN_X1 in MX below LSDN_X1 in R0 at 0.84 um between ThickGateOx shapes (TGO.e, 0.86 um), and two LSUP_X1 VDDH straps touching or 0.03 um apart.
+     - ThickGateOx keeps half of TGO.e from the top and bottom cell edges, and the VDDH strap stops half of M2.b short of them. The project's own stack test runs the kit's DRC on every ordered pair of built cells in R0 and MX.
+     - The stack test and a patch that undoes the LSDN_X1 fix. Not built yet. The LSDN_X1 case stands in pending as ``library:LSDN_X1_stacked_oxide`` and in ``tests/test_generated.py`` as a strict expected failure. Comes with the stacking part.
+   * - R18
+     - medium
+     - The sizing study ran on schematics only. Extraction raised SABL_AND2's own energy from 13.9 fJ to 17.8 fJ and CRSABL_AND2's from 14.7 fJ to 27.9 fJ at tt, so a choice made on the schematic alone can reverse after layout. The project's own runs give the same figures.
+     - The study also runs on the extracted netlists and reports both, and a design choice stands only when it holds after extraction.
+     - ``python -m efras.study --extracted``, whose tables stand beside the schematic ones in the specification results, each naming its run. The pass pair's schematic advantage (0.68 of SABL_AND2's gate energy) did not hold after extraction (1.01), which the results record as a miss. The extracted delay ratio set the width of CRSABL_AND2's foot.
+   * - R19
+     - medium
+     - A hand check of energy per cycle as C_L VDD^2 plus the extracted wiring capacitance can't catch a factor of 2, because the devices' own capacitance sits in the models.
+     - One run is repeated with 10 fF more on each output, and every cycle must draw 14.4 fJ more at tt within 5%. The 16 per-cycle energies must add up to the whole run's supply charge times VDD within 1%.
+     - ``tests/test_study.py`` runs both gates' schematics at tt with 10 fF and 20 fF and checks every cycle. The study itself refuses a run whose cycles do not add up to the whole within 1%. The energy bench of the energy masking rows part takes the same checks.
+   * - R20
+     - high
+     - ``at = {temp = [-40, 125]}`` replaces a corner's own temperature, so the energy, charge-sharing, level-shifter switching and isolation rows never ran tt at 27 C in CI, and the corner sweep would never have run ss_150 at 150 C.
+     - Each such row has a twin, NAME_corner, that runs at the corner's own temperature. The twins are in the locked limits.
+     - The ``_corner`` rows of ``signoff/efras.limits.toml`` at both CI corners. The rows of built cells and benches run in CI. The energy twins and those of unbuilt gates stand in pending. The ``make corners`` half is listed under ``corners:spec``.
    * - S1
      - high
      - In CRSABL_AND2 at ss and -40 C, A can rise while B and B_N are still 0. W then takes charge from the node behind Y and Y can pulse high before the latch recovers, and the bench prints 1 although the pulse would already have evaluated the next domino gate.

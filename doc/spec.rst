@@ -1,7 +1,7 @@
 Specification results
 =====================
 
-The specification's limits and the two CI corners are locked in ``signoff/efras.limits.toml``, which ``signoff/efras.toml`` includes first. You never edit that file. A limit that a study shows to be wrong stays in force and its miss stands in ``signoff/pending`` with the reason. ``signoff/efras.toml`` holds only the project's own rows: ``LSUP_X4_switch``, whose time limit at 15 pF waits for the LSUP_X4 study, ``delay_ratio_tt`` and ``delay_ratio_ss_hot``, whose limits the schematic study below fixed, and the LSUP_X1 power-up rows, whose limits are given with their results.
+The specification's limits and the two CI corners are locked in ``signoff/efras.limits.toml``, which ``signoff/efras.toml`` includes first. You never edit that file. A limit that a study shows to be wrong stays in force and its miss stands in ``signoff/pending`` with the reason. The locked file also holds ``delay_ratio_tt`` and ``delay_ratio_ss_hot`` (1.45 and 1.50), the limits that the schematic study below fixed before layout, and a twin of every energy, charge-sharing, level-shifter switching and isolation row, named NAME_corner, that runs at the corner's own temperature, so tt also runs at 27 C. ``signoff/efras.toml`` holds only the project's own rows: ``LSUP_X4_switch``, whose time limit at 15 pF waits for the LSUP_X4 study, and the LSUP_X1 power-up rows, whose limits are given with their results.
 
 ``signoff`` runs each bench of ``benches/`` on the extracted netlists at every CI corner and at every point of a row's ``at`` key. The rows below are the ones whose cells are built. The rows of cells and benches not built yet stand in ``signoff/pending``.
 
@@ -287,23 +287,172 @@ Every kind of figure the benches print is compared at one point with a second si
      - same run, W read where CLK reaches VDD, compared by size after its sign
    * - CRSABL_AND2_charge_share_w
      - ss_hot, -40 C
-     - -153.38 mV
-     - -153.50 mV
+     - -214.92 mV
+     - -215.05 mV
      - same run
    * - delay_ratio_tt
      - tt
-     - 1.3719
-     - 1.3792
+     - 1.4076
+     - 1.4168
      - four transients, each after an evaluation of the other output, with 30 ps edges and the inputs settled 2 ns before CLK, each crossing found on its own
 
-The figures were printed by ``pytest -s tests/test_bench_crosscheck.py`` after the same ``make test`` run. The test also runs ``tests/cases/crosscheck_ls_switch_other_edge.sp``, a copy of the ls_switch deck that takes each delay on the opposite edge of A. It gave 1.1256 ns for the rise and 0.1630 ns for the fall, and the test passes only because neither agrees with the bench. The LSUP_X1 figures were printed the same way after the ``make test`` run of 2026-12-20, and its deck takes each delay on the opposite edge too, giving 1.4223 ns for the rise and 1.0150 ns for the fall, which the test must also see disagree.
+The figures were printed by ``pytest -s tests/test_bench_crosscheck.py`` after the same ``make test`` run, and the CRSABL_AND2 and delay ratio rows again on 2026-12-20 after the sign-off run of the pass-pair layout. The test also runs ``tests/cases/crosscheck_ls_switch_other_edge.sp``, a copy of the ls_switch deck that takes each delay on the opposite edge of A. It gave 1.1256 ns for the rise and 0.1630 ns for the fall, and the test passes only because neither agrees with the bench. The LSUP_X1 figures were printed the same way after the ``make test`` run of 2026-12-20, and its deck takes each delay on the opposite edge too, giving 1.4223 ns for the rise and 1.0150 ns for the fall, which the test must also see disagree.
 
 Schematic study of SABL_AND2 and CRSABL_AND2
 ---------------------------------------------
 
-The study sizes both gates for the least energy per cycle at 10 fF on each output and fixes the delay ratio limit for each corner before layout results are known. It runs on the schematics with the kit's corner models at a 20 MHz clock (25 ns of precharge and of evaluation), the top of the smart-card clock range in Charge Recycling Sense Amplifier Based Logic (Tiri, Verbauwhede), section 2.4. You repeat it with ``python -m efras.study``, which makes 176 ngspice runs in about 10 minutes on 8 cores and writes ``build/study/study.md``. The tables below come from that command, run on 2026-12-19 on the committed schematics.
+The study sizes both gates for the least energy per cycle at 10 fF on each output, compares feedback networks for CRSABL_AND2, and fixed the delay ratio limits of the CI corners before layout. It runs on the schematics with the kit's corner models at a 20 MHz clock (25 ns of precharge and of evaluation), the top of the smart-card clock range in Charge Recycling Sense Amplifier Based Logic (Tiri, Verbauwhede), section 2.4. You repeat it with ``python -m efras.study``, which makes 252 ngspice runs in about 20 minutes at 4 runs at a time and writes ``build/study/study.md``. The schematic tables below come from that command, run on 2026-12-20 on the committed schematics.
 
-Energy per cycle is the charge from the VDD source over a run of 16 cycles that steps through every transition of the previous to the current value of A and B, times VDD, per cycle, at tt and 27 C. The sweep scales three device groups of each gate (pull-down network with foot, cross-coupled pair, output stage) by 1, 1.5 and 2, and a size set counts only when every cycle gives the right output at tt, ss_cold and ff_cold. Every upsizing costs energy, so the least energy lies at the contacted minimum width of 0.30 um, where every device of both gates now sits. The two exceptions are SABL's M1, whose length is set by the charge-sharing case below, and CRSABL's equalising PMOS at 0.60 um, which must settle the sense nodes within the precharge at ss_cold.
+Energy per cycle is the charge that the VDD source delivers from one falling CLK edge to the next, times VDD, for each of 16 cycles that step through every transition of the previous to the current value of A and B. The inputs come from ideal sources, so the figure holds the gate and its load only. Gate energy is the mean energy per cycle less C_L VDD^2 for the output that rises (14.4 fJ at tt). NED is (max - min) / max and NSD is the population standard deviation over the mean, both over the 16 cycles. The study refuses a run whose 16 cycle energies do not add up to the whole run's within 1%.
+
+Feedback network of CRSABL_AND2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+M1 of CRSABL_AND2 joins the two tails once an output has risen, as section 2.5 of the paper describes. The study swaps four networks into the committed schematic, everything else unchanged, and runs each at all seven corners for function, energy and delay, and through the charge_share bench at tt and ss_hot at -40 C, 27 C (tt only) and 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Network
+     - Node that follows the data
+     - Gate energy at tt
+     - Over SABL_AND2
+     - NED, worst of 7
+     - NSD, worst of 7
+     - Peak over SABL_AND2
+     - Delay ratio tt / ss_hot
+   * - NOR2 of Y and Y_N, then an inverter (first layout)
+     - STACK
+     - 14.69 fJ
+     - 1.060
+     - 0.0278 (ff_cold)
+     - 0.0082 (ff_cold)
+     - 0.82 to 0.89
+     - 1.219 / 1.244
+   * - Pass pair: two PMOS, each passing one output to M1's gate while the other is low (committed)
+     - none
+     - 9.47 fJ
+     - 0.683
+     - 0.0082 (ss_cold)
+     - 0.0029 (ss_cold)
+     - 0.46 to 0.52
+     - 1.200 / 1.227
+   * - Transmission pair: the pass pair with an NMOS beside each PMOS, gated by the other sense node
+     - none
+     - 12.02 fJ
+     - 0.867
+     - 0.0075 (ss_cold)
+     - 0.0026 (ss_cold)
+     - 0.45 to 0.50
+     - 1.351 / 1.381
+   * - M1 split in two, gated by Y and by Y_N, with no network (context)
+     - none
+     - 8.91 fJ
+     - 0.643
+     - 0.0086 (ss_cold)
+     - 0.0029 (ss_cold)
+     - 0.47 to 0.52
+     - 1.212 / 1.240
+
+Every network gives the right outputs in every cycle at all seven corners and passes charge_share at all five points, with v(W) at most -43 mV. The study picks the network of least gate energy that keeps M1, meets the locked delay ratio limits and has no node whose charge depends on which output rose, which is the pass pair. The NOR2 fails that last condition, because its series PMOS node discharges only in cycles where Y rose. The transmission pair pulls M1's gate fully to 0 V in precharge but loads the sense nodes, and it costs 2.5 fJ more. Splitting M1 is cheaper still, but it removes M1 and its feedback loop, so it stands as context only.
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+``python -m efras.study --extracted`` runs the same energy and delay decks on the netlists that a sign-off run left in ``build/signoff/efras/netlists/``, at all seven corners, and reads the wiring capacitance of CRSABL_AND2's matched nets from the same netlist. It writes ``build/study/extracted/study.md`` in about 2 minutes at 4 runs at a time. The present network is the committed one. The first network's figures come from the same command, run with ``--extracted`` on a copy of the netlists that ``signoff run`` extracted at the commit before this network landed (d2ff542). Both runs were made on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - First network, tt
+     - First network, ss_hot
+     - Pass pair, tt
+     - Pass pair, ss_hot
+   * - SABL_AND2 mean energy per cycle
+     -
+     - 32.17 fJ
+     - 25.62 fJ
+     - 32.17 fJ
+     - 25.62 fJ
+   * - CRSABL_AND2 mean energy per cycle
+     -
+     - 42.29 fJ
+     - 34.12 fJ
+     - 32.33 fJ
+     - 26.10 fJ
+   * - SABL_AND2 NED / NSD
+     - 0.02 / 0.005
+     - 0.0137 / 0.0039
+     - 0.0137 / 0.0039
+     - 0.0137 / 0.0039
+     - 0.0137 / 0.0039
+   * - CRSABL_AND2 NED
+     - 0.02
+     - 0.0642
+     - 0.0656
+     - 0.0160
+     - 0.0161
+   * - CRSABL_AND2 NSD
+     - 0.005
+     - 0.0223
+     - 0.0228
+     - 0.00476
+     - 0.0050001 (miss)
+   * - Gate energy, CRSABL_AND2 over SABL_AND2
+     - 0.85
+     - 1.570 (17.77 fJ against 27.89 fJ)
+     - 1.610
+     - 1.009 (miss)
+     - 1.035 (miss)
+   * - Peak VDD current, CRSABL_AND2 over SABL_AND2
+     - 0.60
+     - 0.831
+     - 0.575
+     - 0.434
+     - 0.363
+   * - Delay ratio
+     - 1.45 / 1.50
+     - 1.372
+     - 1.430
+     - 1.408
+     - 1.460
+
+The pass pair holds on the extracted gate for function, NED, peak current and delay, and it brings NSD from 0.022 to the limit. It does not bring the gate energy below SABL_AND2's. Extraction adds 8.5 fJ to CRSABL_AND2's gate energy at tt (9.47 fJ to 17.93 fJ) against 3.9 fJ for SABL_AND2 (13.86 fJ to 17.77 fJ). The network's nodes must cross the cell, because the two PMOS sit on the output risers at the two ends of the network row, which is the only place free of the network's vertical poly. FEEDBACK carries 3.9 fF of wiring and Y and Y_N 2.8 fF each, against 0.35 fF on each output of SABL_AND2, and all three rise in every cycle. The energy ratio and the ss_hot NSD therefore stand as misses, with their values in ``signoff/pending`` until the energy masking rows measure them with the specification's bench. At the five corners that CI does not run, the energy ratio misses too (0.92 to 1.06), NSD reaches 0.0055 at ss_cold, and the delay ratio at ss_cold is 2.29 against the 1.95 that the first study run set there. NED, peak current and the other delay ratios hold.
+
+The clocked foot of CRSABL_AND2 was widened from 0.30 um to 0.45 um after the first extraction of the pass pair. With the foot at 0.30 um the extracted delay ratio was 1.444 at tt and 1.502 at ss_hot, against 1.45 and 1.50. Runs of the delay deck on that extracted netlist with one device group at a time scaled by 1.5 gave 1.454 at ss_hot for the foot, 1.429 for the four network NMOS and 1.346 for the latch PMOS. The foot costs no measurable energy (the schematic's 23.85 fJ becomes 23.87 fJ) and is one device, so it was chosen. The table above is for the 0.45 um foot. Those scaled runs were made on an edited copy of the netlist and are not a committed command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Matched pair of CRSABL_AND2
+     - Wiring of the first
+     - Wiring of the second
+     - Difference
+   * - SENSE_Y / SENSE_YN
+     - 2.567 fF
+     - 2.766 fF
+     - -0.199 fF
+   * - TAIL_Y / TAIL_YN
+     - 1.088 fF
+     - 1.156 fF
+     - -0.068 fF
+   * - Y / Y_N
+     - 2.817 fF
+     - 2.853 fF
+     - -0.036 fF
+   * - FEEDBACK to Y / FEEDBACK to Y_N
+     - 1.112 fF
+     - 1.107 fF
+     - +0.006 fF
+
+The wiring is the sum of every extracted capacitor on the net. The SENSE pair differs by the same 0.2 fF as in the first layout, because the cross-coupling trunks of the sense row are unchanged. Adding 0.2 fF to either sense node of the extracted netlist raised NSD at tt from 0.0048 to 0.0056 or 0.0058, so the difference is not what sets NSD.
+
+Sizing
+~~~~~~
+
+The sweep scales three device groups of each gate (pull-down network with foot, cross-coupled pair, output stage) by 1, 1.5 and 2, and a size set counts only when every cycle gives the right output at tt, ss_cold and ff_cold. Every upsizing costs energy, so the least energy lies at the committed sizes, where every device sits at the contacted minimum of 0.30 um. The exceptions are SABL's M1, whose length is set by the charge-sharing case below, CRSABL's equalising PMOS at 0.60 um, which must settle the sense nodes within the precharge at ss_cold, and CRSABL's foot at 0.45 um.
 
 .. list-table::
    :header-rows: 1
@@ -317,13 +466,16 @@ Energy per cycle is the charge from the VDD source over a run of 16 cycles that 
      - 29.21 fJ (pull-down network 1.5)
      - 35.43 fJ
    * - CRSABL_AND2
-     - 29.06 fJ
-     - 29.56 fJ (pull-down network 1.5)
-     - 34.69 fJ
+     - 23.88 fJ
+     - 24.37 fJ (pull-down network 1.5)
+     - 29.75 fJ
 
-Note that CRSABL_AND2 draws more energy from VDD than SABL_AND2 at every size set. These totals include the 14.4 fJ of the load. The energy masking study separates the gate's own energy, as the energy_ratio row defines it.
+These totals include the 14.4 fJ of the load.
 
-CLK to output delay is taken from CLK at half swing to the rising output at half swing, for each legal input value after an evaluation that raised the other output, and the slowest input is kept. The limit of each corner is the study's ratio times 1.15, rounded up to the next 0.05. The margin covers the layout parasitics, and a limit is never raised afterwards. The paper's ratio of 1.45 at 1.8 V is context only.
+Delay
+~~~~~
+
+CLK to output delay is taken from CLK at half swing to the rising output at half swing, for each legal input value after an evaluation that raised the other output, and the slowest input is kept. The limits of tt and ss_hot were fixed by the first run of this study as its ratio times 1.15, rounded up to the next 0.05, and are locked. The margin covers the layout parasitics, and a limit is never raised. The paper's ratio of 1.45 at 1.8 V is context only. The last column gives the limit that the first run set for each corner that only ``make corners`` will run.
 
 .. list-table::
    :header-rows: 1
@@ -335,41 +487,42 @@ CLK to output delay is taken from CLK at half swing to the rising output at half
      - Limit
    * - tt (1.20 V, 27 C)
      - 359.3 ps
-     - 450.1 ps
-     - 1.253
-     - 1.45
+     - 431.0 ps
+     - 1.200
+     - 1.45 (locked)
    * - ss_hot (1.08 V, 125 C)
      - 585.0 ps
-     - 749.5 ps
-     - 1.281
-     - 1.50
+     - 718.0 ps
+     - 1.227
+     - 1.50 (locked)
    * - ff_cold (1.32 V, -40 C)
      - 242.6 ps
-     - 286.0 ps
-     - 1.179
+     - 272.9 ps
+     - 1.125
      - 1.40
    * - ss_cold (1.08 V, -40 C)
      - 583.7 ps
-     - 975.3 ps
-     - 1.671
+     - 933.1 ps
+     - 1.599
      - 1.95
    * - sf (1.20 V, 27 C)
      - 351.6 ps
-     - 421.9 ps
-     - 1.200
+     - 403.8 ps
+     - 1.148
      - 1.40
    * - fs (1.20 V, 27 C)
      - 368.9 ps
-     - 482.0 ps
-     - 1.307
+     - 461.1 ps
+     - 1.250
      - 1.55
    * - ss_150 (1.08 V, 150 C)
      - 587.0 ps
-     - 737.6 ps
-     - 1.257
+     - 705.2 ps
+     - 1.201
      - 1.45
 
-The tt and ss_hot limits are the rows ``delay_ratio_tt`` and ``delay_ratio_ss_hot`` of ``signoff/efras.toml``. The other five apply when ``make corners`` is written.
+Equalisation
+~~~~~~~~~~~~
 
 CRSABL_AND2 equalises its sense nodes through one PMOS whose overdrive vanishes as they approach VDD less the PMOS threshold, so equalisation is slow at low VDD and cold. The table gives what is left after 25 ns of precharge that follows an evaluation, and the precharge level of SENSE_Y.
 
@@ -382,40 +535,40 @@ CRSABL_AND2 equalises its sense nodes through one PMOS whose overdrive vanishes 
      - SENSE_Y after Y
      - SENSE_Y after Y_N
    * - tt
-     - 0.160 mV
+     - 0.206 mV
      - 0.003 mV
-     - 0.897 V
-     - 0.922 V
+     - 0.884 V
+     - 0.920 V
    * - ss_hot
-     - 0.260 mV
-     - 0.006 mV
-     - 0.801 V
-     - 0.822 V
-   * - ff_cold
-     - 0.102 mV
-     - 0.001 mV
-     - 1.022 V
-     - 1.058 V
-   * - ss_cold
-     - -0.036 mV
-     - 0.023 mV
-     - 0.642 V
-     - 0.641 V
-   * - sf
-     - 0.156 mV
-     - 0.002 mV
-     - 0.930 V
-     - 0.967 V
-   * - fs
-     - 0.140 mV
-     - 0.004 mV
-     - 0.861 V
-     - 0.876 V
-   * - ss_150
-     - 0.271 mV
+     - 0.338 mV
      - 0.007 mV
-     - 0.827 V
-     - 0.853 V
+     - 0.791 V
+     - 0.821 V
+   * - ff_cold
+     - 0.123 mV
+     - 0.002 mV
+     - 1.006 V
+     - 1.056 V
+   * - ss_cold
+     - 0.062 mV
+     - 0.020 mV
+     - 0.641 V
+     - 0.643 V
+   * - sf
+     - 0.187 mV
+     - 0.002 mV
+     - 0.915 V
+     - 0.965 V
+   * - fs
+     - 0.205 mV
+     - 0.005 mV
+     - 0.851 V
+     - 0.874 V
+   * - ss_150
+     - 0.336 mV
+     - 0.007 mV
+     - 0.817 V
+     - 0.851 V
 
 A shorter precharge carries the last result on the sense nodes into the next evaluation, so you must not clock CRSABL_AND2 faster than the 20 MHz it is specified at until a faster clock has its own study.
 
@@ -448,7 +601,7 @@ The committed length is 1.50 um. It widens SABL_AND2 from 11 to 12 sites, and be
 SABL_AND2 and CRSABL_AND2 after extraction
 ------------------------------------------
 
-The values were made by ``signoff run signoff/efras.toml``, run by ``make test`` on 2026-12-19, and read from ``build/signoff/efras/spec/values.csv``.
+The values were made by ``signoff run signoff/efras.toml`` on 2026-12-20, on the committed layouts with the pass-pair network and the 0.45 um foot, and read from ``build/signoff/efras/spec/values.csv``. The ``_corner`` twins run tt at 27 C and ss_hot at its own 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -459,7 +612,11 @@ The values were made by ``signoff run signoff/efras.toml``, run by ``make test``
      - tt, 125 C
      - ss_hot, -40 C
      - ss_hot, 125 C
+     - Twin, tt at 27 C
+     - Twin, ss_hot
    * - SABL_AND2_charge_share
+     - 1
+     - 1
      - 1
      - 1
      - 1
@@ -471,7 +628,11 @@ The values were made by ``signoff run signoff/efras.toml``, run by ``make test``
      - 30.0 mV
      - -68.1 mV
      - -31.5 mV
+     -
+     -
    * - CRSABL_AND2_charge_share
+     - 1
+     - 1
      - 1
      - 1
      - 1
@@ -479,10 +640,12 @@ The values were made by ``signoff run signoff/efras.toml``, run by ``make test``
      - 1
    * - CRSABL_AND2_charge_share_w
      - at most 50 mV
-     - -124.2 mV
-     - 9.8 mV
-     - -153.4 mV
-     - -67.2 mV
+     - -190.1 mV
+     - -22.9 mV
+     - -214.9 mV
+     - -103.9 mV
+     -
+     -
 
 .. list-table::
    :header-rows: 1
@@ -493,18 +656,18 @@ The values were made by ``signoff run signoff/efras.toml``, run by ``make test``
      - Schematic study
    * - delay_ratio_tt
      - at most 1.45
-     - 1.372 (SABL_AND2 449.3 ps, CRSABL_AND2 616.4 ps)
-     - 1.253
+     - 1.408 (SABL_AND2 449.3 ps, CRSABL_AND2 632.4 ps)
+     - 1.200
    * - delay_ratio_ss_hot
      - at most 1.50
-     - 1.430
-     - 1.281
+     - 1.460 (SABL_AND2 748.3 ps, CRSABL_AND2 1092.6 ps)
+     - 1.227
 
 The charge_share bench replays the worst case of section 2.5 of the paper for both orders of the input pairs, all four final inputs and gaps of 50 ps, 100 ps, 200 ps, 500 ps, 1 ns, 3 ns, 10 ns and 25 ns (half of the 50 ns period) between them. A run passes when the output that must stay low stays below 0.2 VDD from the rising to the falling CLK edge, and the other ends above 0.8 VDD 5 ns after the second pair, with one rising crossing of VDD / 2. Each gate has its own clock. CRSABL_AND2 gets the 25 ns of precharge it needs to equalise. SABL_AND2 gets 5 ns, because leakage from its tails, which precharge to about VDD - Vtn, keeps raising W at 125 C, and a longer precharge would leave W above the 50 mV that marks the worst case. v(W) is taken at the end of the rising CLK edge, after CLK has coupled into W. It is negative wherever the channel charge of A and B, left on W as they turn off, outweighs the leakage. The bench entry lists the two v(W) figures in ``as_printed``, because a negative v(W) is a real and harder case, not a sign error.
 
-Two layout changes came from this bench. In the first CRSABL_AND2 layout, W carried more than twice its present wiring, partly along the FEEDBACK track. At ss_hot and -40 C, with B_N 25 ns after A, the charge W took from TAIL_Y tipped the sense amplifier far enough that neither output rose, so W is now a 1.5 um run of about 0.5 fF. In the first SABL_AND2 layout, W ran next to the TAIL_Y track, and the tail's rise at the start of precharge coupled W above 50 mV at tt and 125 C. A free track now separates them.
+Two layout changes came from this bench. In the first CRSABL_AND2 layout, W carried more than twice the wiring of the second, partly along the FEEDBACK track. At ss_hot and -40 C, with B_N 25 ns after A, the charge W took from TAIL_Y tipped the sense amplifier far enough that neither output rose, so W became a 1.5 um run of about 0.5 fF. The 0.45 um foot lifts W's track by 0.15 um, which brings it to 0.65 fF. In the first SABL_AND2 layout, W ran next to the TAIL_Y track, and the tail's rise at the start of precharge coupled W above 50 mV at tt and 125 C. A free track now separates them.
 
-The feedback_open fault ties M1's gate of CRSABL_AND2 to VDD, which the paper shows failing at 0.18 um and 1.8 V. On this layout the patched gate still passes the charge_share row at all four points, so the fault is not caught and stands in ``signoff/pending`` with that case. A likely reason, not yet shown by a simulation of its own, is that at 1.08 V to 1.2 V the sense NMOS sit near threshold at the CRSABL precharge levels, so joining the two tails through M1 spreads the charge W takes over both sides instead of tipping the latch within the bench's longest gap.
+The feedback_open fault ties M1's gate of CRSABL_AND2 to VDD, which the paper shows failing at 0.18 um and 1.8 V. With the first network the patched gate still passed the charge_share row at all four points. With the pass pair it fails at ss_hot and -40 C, so the sign-off faults check now catches it.
 
 Schematic study of LSUP_X1
 --------------------------

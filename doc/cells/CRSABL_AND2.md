@@ -17,6 +17,12 @@ While CLK is low, Y and Y_N are low and the sense nodes settle to about VDD - |V
 
 Cascade the gate in domino fashion only. A p-type stage would leave the next gate's inputs near Vtn, where its input transistors leak.
 
+## Feedback network
+
+M1, the NMOS between the two tails, is open at the start of evaluation and closes once one output has risen. Two PMOS drive its gate (FEEDBACK): MP6 passes Y while Y_N is low, and MP7 passes Y_N while Y is low. FEEDBACK therefore follows whichever output rose and falls back to about one PMOS threshold in precharge. The network has no node whose charge depends on which output rose, and its layout runs FEEDBACK between the Y and Y_N tracks, so it couples to both alike. The first network, a NOR2 of Y and Y_N followed by an inverter, had a series node that discharged only when Y rose and was replaced for that reason. The specification results compare the two and two other symmetric forms.
+
+The clocked foot (MN7) is 0.45 um wide, against 0.30 um for every other NMOS, so that the extracted gate keeps its delay ratio to SABL_AND2 within the specification's limits.
+
 ## Output restorer
 
 Each output is restored to full swing by the two-transistor circuit of Figure 3 (right) of the paper, whose PMOS is fed from the other sense node, so no current flows from VDD during precharge. Its drive is weaker than a static inverter's. The paper's high-Vt restorer (Figure 3, left) needs a high-Vt PMOS that SG13G2 does not offer, so it is not built. CRSABL_AND2_EN offers the enable-gated restorer (Figure 3, middle) instead, with an extra input EN.
