@@ -106,7 +106,7 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - medium
      - A hand check of energy per cycle as C_L VDD^2 plus the extracted wiring capacitance can't catch a factor of 2, because the devices' own capacitance sits in the models.
      - One run is repeated with 10 fF more on each output, and every cycle must draw 14.4 fJ more at tt within 5%. The 16 per-cycle energies must add up to the whole run's supply charge times VDD within 1%.
-     - ``tests/test_study.py`` runs both gates' schematics at tt with 10 fF and 20 fF and checks every cycle. The study itself refuses a run whose cycles do not add up to the whole within 1%. The energy bench of the energy masking rows part takes the same checks.
+     - ``tests/test_study.py`` runs both gates' schematics at tt for two cycles, one raising Y and one raising Y_N, with 10 fF and with 20 fF on each output, and checks both cycles and their sum against the whole run. The study itself refuses a run whose 16 cycles do not add up to the whole within 1%. The energy bench of the energy masking rows part takes the same checks.
    * - R20
      - high
      - ``at = {temp = [-40, 125]}`` replaces a corner's own temperature, so the energy, charge-sharing, level-shifter switching and isolation rows never ran tt at 27 C in CI, and the corner sweep would never have run ss_150 at 150 C.

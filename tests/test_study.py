@@ -1,6 +1,5 @@
 """Study arithmetic, figures, networks and runs."""
 
-import statistics
 from decimal import Decimal
 from pathlib import Path
 
@@ -14,7 +13,8 @@ from efras.study import (CORNERS, ENERGY_CYCLES, ENERGY_SEQUENCE, GROUPS, NETWOR
                          energy_deck, energy_per_cycle, energy_result, energy_statistics, extracted_runs,
                          gate_energy, group_widths, input_sources, largest_offset, least_energy, limit,
                          masking_lines, net_capacitance, pair_table, peak_current, read_limits, run_all,
-                         main, scaled_width, simulation_netlist, slowest, study_runs, with_network, worst)
+                         main, scaled_width, simulation_netlist, slowest, study_runs, with_network, worst,
+                         write_netlist)
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CRSABL_CDL = REPOSITORY / "cells/CRSABL_AND2/CRSABL_AND2.cdl"
@@ -506,31 +506,44 @@ def test_schematic_without_one_network_comment_fails():
 
 # Energy figures against a second simulation (review finding R19)
 
+# A,B = 00, then 11 and 00 again: one cycle raises Y and the next raises Y_N
+LOAD_SEQUENCE = (0, 3, 0)
+
+
 @pytest.fixture(scope="module")
 def load_runs(tmp_path_factory):
-    """Both gates' schematics at tt with 10 fF and with 20 fF on each output."""
+    """Figures and energies of both gates' schematics at tt with 10 fF and with 20 fF on each output."""
     folder = tmp_path_factory.mktemp("load")
-    runs = [Run("energy", "tt", gate, network="", load=load) for gate in ("SABL_AND2", "CRSABL_AND2")
-            for load in (10, 20)]
-    figures = run_all(runs, folder, Netlists(cells=REPOSITORY / "cells"), REPOSITORY / "benches", kit_root(), 4)
-    return {(run.gate, run.load): energy_result(figures[run], CORNERS["tt"].params["vdd"], run.label)
-            for run in runs}
+    vdd = CORNERS["tt"].params["vdd"]
+    found = {}
+    for gate in ("SABL_AND2", "CRSABL_AND2"):
+        for load in (10, 20):
+            run_folder = folder / f"{gate}_{load}fF"
+            run_folder.mkdir()
+            netlist = write_netlist(run_folder, gate, REPOSITORY / "cells")
+            deck = run_folder / "study.sp"
+            deck.write_text(energy_deck(gate, LOAD_SEQUENCE, load))
+            print(f"study test: energy of {gate} at tt with {load} fF per output", flush=True)
+            figures = run_deck(deck, [netlist], CORNERS["tt"], run_folder, kit_root())
+            found[(gate, load)] = (figures, energy_result(figures, vdd, deck.name, LOAD_SEQUENCE))
+    return found
 
 
 @pytest.mark.parametrize("gate", ["SABL_AND2", "CRSABL_AND2"])
 def test_ten_femtofarads_more_draw_c_vdd_squared_more_each_cycle(load_runs, gate):
     # 10 fF more on each output, one of which rises per cycle: 10 fF times (1.2 V)^2 = 14.4 fJ
-    low, high = load_runs[(gate, 10)].statistics.energies, load_runs[(gate, 20)].statistics.energies
+    low, high = load_runs[(gate, 10)][1].statistics.energies, load_runs[(gate, 20)][1].statistics.energies
+    assert len(low) == len(high) == 2
     for cycle, (before, after) in enumerate(zip(low, high), start=1):
         assert after - before == pytest.approx(14.4e-15, rel=0.05), f"cycle {cycle}"
 
 
 @pytest.mark.parametrize("gate", ["SABL_AND2", "CRSABL_AND2"])
 def test_cycle_energies_add_up_to_the_whole_run(load_runs, gate):
-    found = load_runs[(gate, 10)].statistics
-    assert len(found.energies) == 16
-    assert sum(found.energies) == pytest.approx(16 * found.mean, rel=1e-12)
-    assert statistics.pstdev(found.energies) / found.mean == pytest.approx(found.nsd, rel=1e-12)
+    figures, result = load_runs[(gate, 10)]
+    whole = figure(figures, "supply_charge") * CORNERS["tt"].params["vdd"]
+    assert sum(result.statistics.energies) == pytest.approx(whole, rel=0.01)
+    assert result.faults == ()
 
 
 # Wiring capacitance of an extracted netlist

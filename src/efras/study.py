@@ -495,11 +495,11 @@ class EnergyResult:
     faults: tuple
 
 
-def energy_result(figures, vdd, source="energy deck"):
-    energies = cycle_energies(figures, vdd, source=source)
+def energy_result(figures, vdd, source="energy deck", sequence=ENERGY_SEQUENCE):
+    energies = cycle_energies(figures, vdd, tuple(range(1, len(sequence))), source)
     found = energy_statistics(energies)
     return EnergyResult(statistics=found, gate=gate_energy(found.mean, vdd), peak=peak_current(figures, source),
-                        faults=tuple(cycle_faults(figures, vdd, source=source)))
+                        faults=tuple(cycle_faults(figures, vdd, sequence, source)))
 
 
 def worst(values):
