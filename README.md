@@ -26,7 +26,7 @@ The other cells of the design (LSUP_X4, the XOR2 gates, CRSABL_AND2_EN, TAP and 
 
 LSUP_X1 switches within 5 ns with VDD at 0.97 V and VDDH at 3.6 V at every process corner from -40 C to 150 C, in its schematic study and on the extracted cell (specification results, LSUP_X1). With VDD off it draws only leakage from VDDH. It has a one-page note in `doc/cells/`.
 
-The two AND2 gates take A, A_N, B, B_N and CLK and drive Y and Y_N. Both outputs are low while CLK is low, and exactly one rises while CLK is high once its inputs have arrived. Their inputs must be low during precharge and monotonic during evaluation, as in any domino stage, and CRSABL_AND2 is specified at a clock of at most 20 MHz. Each has a one-page note in `doc/cells/`. CRSABL_AND2 closes M1 through two PMOS that pass whichever output rose to its gate, so no node of the gate charges differently for Y and Y_N (specification results, feedback network of CRSABL_AND2).
+The two AND2 gates take A, A_N, B, B_N and CLK and drive Y and Y_N. Both outputs are low while CLK is low, and exactly one rises while CLK is high once its inputs have arrived. Their inputs must be low during precharge and monotonic during evaluation, as in any domino stage, and CRSABL_AND2 is specified at a clock of at most 20 MHz. Each has a one-page note in `doc/cells/`. CRSABL_AND2 closes M1 through two PMOS that pass whichever output rose to its gate, so its feedback network has no node whose charge depends on which output rose (specification results, feedback network of CRSABL_AND2).
 
 ## Using the library
 
