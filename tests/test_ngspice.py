@@ -63,3 +63,9 @@ def test_missing_deck_or_netlist_fails(cases, tmp_path, tt_point):
         run_deck(cases / "crosscheck_absent.sp", [], tt_point, tmp_path, kit_root())
     with pytest.raises(SimulationError, match="netlist missing"):
         write_run(tmp_path, kit_root(), "title", ".end\n", [cases / "ABSENT.spice"], tt_point)
+
+
+def test_deck_figures_can_be_narrowed_to_names(cases, tmp_path, tt_point):
+    figures = run_deck(cases / "crosscheck_divider.sp", [], tt_point, tmp_path, kit_root(), names=["mid_mv"])
+    assert set(figures) == {"mid_mv"}
+    assert run_deck(cases / "crosscheck_divider.sp", [], tt_point, tmp_path, kit_root(), names=["other"]) == {}

@@ -59,14 +59,17 @@ def write_run(folder, kit_root, title, deck_body, netlists, point):
     return deck
 
 
-def run_deck(deck_path, netlists, point, folder, kit_root, timeout=RUN_TIMEOUT_SECONDS):
-    """Run one deck at one point and return every figure it prints; timeout=None lets it run to the end."""
+def run_deck(deck_path, netlists, point, folder, kit_root, timeout=RUN_TIMEOUT_SECONDS, names=None):
+    """Run one deck at one point and return the figures it prints; timeout=None lets it run to the end.
+
+    names: read only these figures, as printed_figures does.
+    """
     deck_path = Path(deck_path)
     if not deck_path.is_file():
         raise SimulationError(f"deck missing: {deck_path}")
     title, _, body = deck_path.read_text().partition("\n")
     deck = write_run(folder, kit_root, title, body, netlists, point)
-    return printed_figures(run_ngspice(deck, timeout), deck_path.name)
+    return printed_figures(run_ngspice(deck, timeout), deck_path.name, names)
 
 
 def run_ngspice(deck, timeout=RUN_TIMEOUT_SECONDS):

@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from decimal import ROUND_CEILING, ROUND_HALF_UP, Decimal
 from pathlib import Path
 
-from .ngspice import Conditions, SimulationError, figure, printed_figures, run_deck, run_ngspice, write_run
+from .ngspice import Conditions, SimulationError, figure, run_deck
 from .kit import KitError, kit_root
 
 GATES = ("SABL_AND2", "CRSABL_AND2")
@@ -510,9 +510,9 @@ def worst(values):
     return key, values[key]
 
 
-def ratio(over, under, name="ratio"):
+def ratio(over, under):
     if not (math.isfinite(over) and math.isfinite(under) and over > 0 and under > 0):
-        raise StudyError(f"{name} of {over} over {under} needs two positive numbers")
+        raise StudyError(f"a ratio of {over} over {under} needs two positive numbers")
     return over / under
 
 
@@ -634,15 +634,13 @@ class Run:
     scales: tuple = ()
     network: str = ""
     temp: float | None = None
-    load: float = LOAD_FF
 
     @property
     def label(self):
         if self.kind == "sizing":
             return f"sizing {self.gate} {set_label(self.scales)} at {self.corner}"
         parts = [self.kind, self.gate, self.network and f"network {self.network}",
-                 f"at {self.corner}", self.temp is not None and f"{self.temp:g} C",
-                 self.load != LOAD_FF and f"{self.load:g} fF"]
+                 f"at {self.corner}", self.temp is not None and f"{self.temp:g} C"]
         return " ".join(part for part in parts if part)
 
     @property
@@ -650,8 +648,7 @@ class Run:
         if self.kind == "sizing":
             return Path("sizing", self.gate, "_".join(map("".join, zip(GROUPS, self.scales))), self.corner)
         parts = [self.kind, self.gate or None, self.network or None,
-                 self.corner + ("" if self.temp is None else f"_{self.temp:g}C")
-                 + ("" if self.load == LOAD_FF else f"_{self.load:g}fF")]
+                 self.corner + ("" if self.temp is None else f"_{self.temp:g}C")]
         return Path(*[part for part in parts if part])
 
     @property
@@ -722,18 +719,14 @@ def simulate(run, out, netlists, benches, kit):
         return run_deck(Path(benches) / "delay_ratio.sp", netlists.paths(run, folder), point, folder, kit,
                         timeout=None)
     if run.kind == "charge_share":
-        deck = Path(benches) / "charge_share.sp"
-        if not deck.is_file():
-            raise StudyError(f"deck missing: {deck}")
-        title, _, body = deck.read_text().partition("\n")
-        written = write_run(folder, kit, title, body, netlists.paths(run, folder), point)
-        return printed_figures(run_ngspice(written, timeout=None), deck.name, names=CHARGE_SHARE_FIGURES)
+        return run_deck(Path(benches) / "charge_share.sp", netlists.paths(run, folder), point, folder, kit,
+                        timeout=None, names=CHARGE_SHARE_FIGURES)
     if run.kind == "equalisation":
         paths = netlists.paths(run, folder, ("CRSABL_AND2",))
         text = equalisation_deck()
     else:
         paths = netlists.paths(run, folder, (run.gate,))
-        text = energy_deck(run.gate, load=run.load)
+        text = energy_deck(run.gate)
     source = folder / "study.sp"
     source.write_text(text)
     return run_deck(source, paths, point, folder, kit, timeout=None)
@@ -912,7 +905,6 @@ def charge_share_results(runs, figures, w_limit):
         w = figure(found, "crsabl_and2_w_mv", run.label)
         results.setdefault(run.network, {})[f"{run.corner} {run.temp:g} C"] = (ok == 1.0 and within(w, w_limit), w)
     return results
-
 
 
 def verdicts_of(energy, delays, charge_share, limits, networks=tuple(NETWORKS)):

@@ -23,7 +23,6 @@ class Columns:
         contact_gap = to_gate + cut / 2
         diffusion_end = cut / 2 + p.enclosure
         clearance = p.pad + p.poly_space
-        self.contact_gap = contact_gap
 
         # Place MP0 on the centre line and the feedback risers beside it
         self.equalise = length / 2 + contact_gap
