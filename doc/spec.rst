@@ -716,6 +716,31 @@ The clocked foot of CRSABL_AND2 was widened from 0.30 um to 0.45 um after the fi
 
 The wiring is the sum of every extracted capacitor on the net. The SENSE pair differs by the same 0.2 fF as in the first layout, because the cross-coupling trunks of the sense row are unchanged. Adding 0.2 fF to either sense node of the extracted netlist raised NSD at tt from 0.0048 to 0.0056 or 0.0058, so the difference is not what sets NSD.
 
+The study also judges the layout targets of the CRSABL_AND2 floorplan. Each line of its report gives the value, the target and whether the value meets or misses it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Nets or pins
+     - Limit
+   * - Wiring capacitance
+     - FEEDBACK
+     - at most 1.5 fF
+   * - Wiring capacitance
+     - Y, Y_N
+     - at most 1.2 fF each
+   * - Wiring difference within a pair
+     - SENSE_Y / SENSE_YN, TAIL_Y / TAIL_YN, Y / Y_N
+     - at most 0.05 fF
+   * - Liberty pin capacitance difference within a pair
+     - A / A_N, B / B_N
+     - at most 0.05 fF
+
+The pin capacitance is the ``capacitance`` attribute of each pin group of CRSABL_AND2, in the library's ``capacitive_load_unit``. By default the study reads the tt and ss_hot files under ``lib/``, and you can point it at other files with ``--liberty FILE``, given once per file. A missed target is reported and leaves the exit status at 0. A netlist without one of the nets, or a Liberty file that is missing or lacks the cell, a pin or a readable capacitance, stops the study with exit status 1 before any simulation starts.
+
+With the wiring given above, FEEDBACK (3.9 fF), Y and Y_N (2.8 fF each) are over their ceilings, and the SENSE and TAIL pairs miss their match while the Y pair meets it. The committed Liberty files meet both pin targets, with A and A_N at most 0.028 fF apart and B and B_N at most 0.044 fF apart.
+
 Sizing
 ~~~~~~
 

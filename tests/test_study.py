@@ -4,15 +4,17 @@ from decimal import Decimal
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from efras.kit import kit_root
 from efras.ngspice import Conditions, SimulationError, figure, printed_figures, run_deck
-from efras.study import (CORNERS, ENERGY_CYCLES, ENERGY_SEQUENCE, GROUPS, NETWORKS, EnergyResult, Netlists,
-                         NetworkVerdict, Run, StudyError, bits, capacitors, charge_share_results, choose_network,
-                         committed_network, coupling, cycle_energies, cycle_faults, delay_ratio_limit, delay_result,
-                         energy_deck, energy_per_cycle, energy_result, energy_statistics, extracted_runs,
-                         gate_energy, group_widths, input_sources, largest_offset, least_energy, limit,
-                         masking_lines, net_capacitance, pair_table, peak_current, read_limits, run_all,
+from efras.study import (CORNERS, ENERGY_CYCLES, ENERGY_SEQUENCE, GROUPS, LIBERTY_FILES, NETWORKS, EnergyResult,
+                         Netlists, NetworkVerdict, Run, StudyError, bits, capacitors, ceiling_table,
+                         charge_share_results, choose_network, committed_network, coupling, cycle_energies,
+                         cycle_faults, delay_ratio_limit, delay_result, energy_deck, energy_per_cycle, energy_result,
+                         energy_statistics, extracted_runs, gate_energy, group_widths, input_sources,
+                         largest_offset, least_energy, limit, masking_lines, net_capacitance, pair_table,
+                         peak_current, pin_capacitances, pin_table, read_limits, read_pin_capacitances, run_all,
                          main, scaled_width, simulation_netlist, slowest, study_runs, with_network, worst,
                          write_netlist)
 
@@ -573,8 +575,8 @@ def test_net_capacitance_matches_hand_sum():
 
 def test_pair_table_keeps_the_sign_in_either_order():
     found = capacitors(NETLIST)
-    assert pair_table(found, [("Y", "Y_N")])[2] == "| Y / Y_N | 1.800 | 1.600 | +0.200 |"
-    assert pair_table(found, [("Y_N", "Y")])[2] == "| Y_N / Y | 1.600 | 1.800 | -0.200 |"
+    assert pair_table(found, [("Y", "Y_N")])[2] == "| Y / Y_N | 1.800 | 1.600 | +0.200 | 0.050 | misses |"
+    assert pair_table(found, [("Y_N", "Y")])[2] == "| Y_N / Y | 1.600 | 1.800 | -0.200 | 0.050 | misses |"
     assert pair_table(found, [])[-1] == "| FEEDBACK to Y / to Y_N | 0.200 | 0.300 | -0.100 |"
 
 
@@ -588,6 +590,163 @@ def test_garbled_capacitors_fail(text):
 def test_net_without_a_capacitor_fails():
     with pytest.raises(StudyError, match="SENSE_Y"):
         net_capacitance(capacitors(NETLIST), "SENSE_Y")
+
+
+# Layout targets of CRSABL_AND2
+
+def wiring(**femtofarads):
+    """A netlist with one capacitor to VSS of the given size on each named net."""
+    lines = [f"C{index} {net} VSS {value}e-15" for index, (net, value) in enumerate(femtofarads.items())]
+    return capacitors("\n".join(lines) + "\n")
+
+
+def row(lines, label):
+    found = [line for line in lines if line.startswith(f"| {label} |")]
+    assert len(found) == 1, f"{len(found)} rows for {label}"
+    return found[0]
+
+
+@pytest.mark.parametrize("y, y_n, verdict", [
+    (1.10, 1.16, "misses"),
+    (1.16, 1.10, "misses"),
+    (1.10, 1.14, "meets"),
+    (1.14, 1.10, "meets"),
+    (1.25, 1.20, "meets"),      # exactly the target, with float noise in the difference
+    (1.200, 1.251, "misses"),
+])
+@pytest.mark.parametrize("pair", [("Y", "Y_N"), ("Y_N", "Y")])
+def test_pair_is_judged_on_its_difference_in_either_order(y, y_n, verdict, pair):
+    lines = pair_table(wiring(Y=y, Y_N=y_n), [pair])
+    assert row(lines, f"{pair[0]} / {pair[1]}").endswith(f"| 0.050 | {verdict} |")
+
+
+@pytest.mark.parametrize("net, value, verdict", [
+    ("FEEDBACK", 1.51, "misses"),
+    ("FEEDBACK", 1.49, "meets"),
+    ("FEEDBACK", 1.50, "meets"),
+    ("Y", 1.21, "misses"),
+    ("Y", 1.19, "meets"),
+    ("Y_N", 1.21, "misses"),
+    ("Y_N", 1.19, "meets"),
+])
+def test_net_is_judged_against_its_ceiling(net, value, verdict):
+    nets = dict(FEEDBACK=1.0, Y=1.0, Y_N=1.0)
+    nets[net] = value
+    assert row(ceiling_table(wiring(**nets)), net).endswith(f"| {verdict} |")
+
+
+@pytest.mark.parametrize("net", ["FEEDBACK", "Y_N"])
+def test_netlist_without_a_target_net_fails(net):
+    nets = dict(FEEDBACK=1.0, Y=1.0, Y_N=1.0)
+    del nets[net]
+    with pytest.raises(StudyError, match=net):
+        ceiling_table(wiring(**nets))
+    if net == "Y_N":
+        with pytest.raises(StudyError, match=net):
+            pair_table(wiring(**nets), [("Y", "Y_N")])
+
+
+def test_wiring_targets_match_hand_sums(cases):
+    # FEEDBACK: 0.9 + 0.3 + 0.29 = 1.49 fF; Y: 0.8 + 0.3 + 0.05 = 1.15 fF; Y_N: 0.85 + 0.29 + 0.05 = 1.19 fF
+    # SENSE_Y: 2.5 + 0.1 = 2.6 fF against SENSE_YN: 2.56 + 0.1 = 2.66 fF, so 0.06 fF apart
+    # TAIL_Y: 1.0 fF against TAIL_YN: 1.04 fF; FEEDBACK couples 0.3 fF to Y and 0.29 fF to Y_N
+    found = capacitors((cases / "study_crsabl_wiring.spice").read_text())
+    print("study test: wiring of the hand-summed CRSABL_AND2")
+    ceilings = ceiling_table(found)
+    assert row(ceilings, "FEEDBACK") == "| FEEDBACK | 1.490 | 1.500 | meets |"
+    assert row(ceilings, "Y") == "| Y | 1.150 | 1.200 | meets |"
+    assert row(ceilings, "Y_N") == "| Y_N | 1.190 | 1.200 | meets |"
+    pairs = pair_table(found)
+    assert row(pairs, "SENSE_Y / SENSE_YN") == "| SENSE_Y / SENSE_YN | 2.600 | 2.660 | -0.060 | 0.050 | misses |"
+    assert row(pairs, "TAIL_Y / TAIL_YN") == "| TAIL_Y / TAIL_YN | 1.000 | 1.040 | -0.040 | 0.050 | meets |"
+    assert row(pairs, "Y / Y_N") == "| Y / Y_N | 1.150 | 1.190 | -0.040 | 0.050 | meets |"
+    assert row(pairs, "FEEDBACK to Y / to Y_N") == "| FEEDBACK to Y / to Y_N | 0.300 | 0.290 | +0.010 |"
+
+
+# Liberty pin capacitance
+
+@pytest.mark.parametrize("cell, a_verdict, b_verdict", [
+    ("APART_A_N_ABOVE", "misses", "meets"),
+    ("APART_A_ABOVE", "misses", "meets"),
+    ("CLOSE_A_N_ABOVE", "meets", "misses"),
+    ("CLOSE_A_ABOVE", "meets", "misses"),
+    ("AT_TARGET", "meets", "meets"),
+])
+def test_matched_pins_are_judged_in_either_order(cases, cell, a_verdict, b_verdict):
+    print(f"study test: pins of {cell}")
+    name, found = pin_capacitances((cases / "study_liberty_pins.lib").read_text(), cell)
+    lines = pin_table([(name, found)])
+    assert lines[2].startswith("| study_pins | A / A_N |") and lines[2].endswith(f"| {a_verdict} |")
+    assert lines[3].startswith("| study_pins | B / B_N |") and lines[3].endswith(f"| {b_verdict} |")
+
+
+def test_pin_capacitance_follows_the_library_unit(cases):
+    # 1.00 fF and 1.06 fF written in fF, 0.90 fF and 0.94 fF for the B pair
+    name, found = read_pin_capacitances(cases / "study_liberty_ff.lib")
+    assert name == "study_femtofarads"
+    assert found == pytest.approx({"A": 1.00e-15, "A_N": 1.06e-15, "B": 0.90e-15, "B_N": 0.94e-15}, rel=1e-12)
+    lines = pin_table([(name, found)])
+    assert lines[2] == "| study_femtofarads | A / A_N | 1.0000 | 1.0600 | -0.0600 | 0.0500 | misses |"
+    assert lines[3] == "| study_femtofarads | B / B_N | 0.9000 | 0.9400 | -0.0400 | 0.0500 | meets |"
+
+
+@pytest.mark.parametrize("path", LIBERTY_FILES)
+def test_committed_pin_capacitances_agree_with_liberty_parser(path):
+    library = parse_liberty((REPOSITORY / path).read_text())
+    cell = next(group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == "CRSABL_AND2")
+    expected = {str(pin.args[0]): float(pin["capacitance"]) * 1e-12 for pin in cell.get_groups("pin")
+                if str(pin.args[0]) in ("A", "A_N", "B", "B_N")}
+    name, found = read_pin_capacitances(REPOSITORY / path)
+    assert name == Path(path).stem
+    assert found == pytest.approx(expected, rel=1e-12) and len(found) == 4
+
+
+@pytest.mark.parametrize("case, message", [
+    ("study_liberty_no_a_n.lib", "0 pins A_N"),
+    ("study_liberty_garbled.lib", "0.00O93"),
+    ("missing.lib", "missing"),
+    ("garbled_gds.bin", "needs .:. or"),
+])
+def test_unusable_liberty_file_fails(cases, case, message):
+    with pytest.raises(StudyError, match=message):
+        read_pin_capacitances(cases / case)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("capacitive_load_unit (1, pf);", "", "0 capacitive_load_unit"),
+    ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, nf);", "ff or pf"),
+    ("capacitive_load_unit (1, pf);", "capacitive_load_unit (0, pf);", "not positive"),
+    ("capacitance : 1.06e-3;", "capacitance : -1.06e-3;", "not positive"),
+    ("capacitance : 1.06e-3;", "capacitance : 0;", "not positive"),
+    ("capacitance : 1.06e-3;", "capacitance : nan;", "not a number"),
+    ("capacitance : 1.06e-3;", 'capacitance : "1.06e-3";', "not a number"),
+    ("capacitance : 1.06e-3;", "capacitance : 1.06e-3 pf;", "one value"),
+    ("capacitance : 1.06e-3;", "capacitance : 1.06e-3;\n      capacitance : 1.06e-3;", "2 capacitance"),
+    ("capacitance : 1.06e-3;", "rise_capacitance : 1.06e-3;", "0 capacitance"),
+    ("cell (APART_A_ABOVE)", "cell (OTHER)", "0 cells APART_A_ABOVE"),
+    ("cell (CLOSE_A_ABOVE)", "cell (APART_A_ABOVE)", "2 cells APART_A_ABOVE"),
+    ("      capacitance : 1.00e-3;\n    }\n    pin (B)", "      capacitance : 1.00e-3;\n    pin (B)", "not closed"),
+    ("/* Matched", "/ * Matched", "cannot read"),
+    ('index_1 ("0.01, 0.4");', 'index_1 ("0.01, 0.4);', "cannot read"),
+])
+def test_garbled_liberty_fails(cases, old, new, message):
+    text = (cases / "study_liberty_pins.lib").read_text()
+    assert old in text
+    with pytest.raises(StudyError, match=message):
+        pin_capacitances(text.replace(old, new, 1), "APART_A_ABOVE", source="edited case")
+
+
+def test_extracted_study_with_a_pin_missing_fails_before_its_runs(tmp_path, cases, capsys):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "CRSABL_AND2.spice").write_text((cases / "study_crsabl_wiring.spice").read_text())
+    arguments = ["--extracted", str(netlists), "--out", str(tmp_path / "out"), "--limits", str(LIMITS),
+                 "--corners", "tt", "--jobs", "1", "--liberty", str(cases / "study_liberty_ff.lib"),
+                 "--liberty", str(cases / "study_liberty_no_a_n.lib")]
+    assert main(arguments) == 1
+    captured = capsys.readouterr()
+    assert "A_N" in captured.err and "study_liberty_no_a_n.lib" in captured.err
+    assert "ngspice runs" not in captured.out
 
 
 # Command line

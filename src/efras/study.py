@@ -9,7 +9,7 @@ import statistics
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from decimal import ROUND_CEILING, ROUND_HALF_UP, Decimal
 from pathlib import Path
 
@@ -523,8 +523,14 @@ def within(value, most):
 
 # Wiring capacitance of an extracted netlist
 
-# Pairs of CRSABL_AND2 that must stay matched
+# Layout targets of the CRSABL_AND2 floorplan, in fF
+WIRING_CEILINGS_FF = {"FEEDBACK": 1.5, "Y": 1.2, "Y_N": 1.2}
 MATCHED_PAIRS = (("SENSE_Y", "SENSE_YN"), ("TAIL_Y", "TAIL_YN"), ("Y", "Y_N"))
+PAIR_MATCH_FF = 0.05
+MATCHED_PINS = (("A", "A_N"), ("B", "B_N"))
+PIN_MATCH_FF = 0.05
+LIBERTY_CELL = "CRSABL_AND2"
+LIBERTY_FILES = ("lib/efras_tt_1p20V_27C.lib", "lib/efras_ss_hot_1p08V_125C.lib")
 
 
 def capacitors(text, source="netlist"):
@@ -562,15 +568,215 @@ def coupling(found, first, second):
     return sum(value for one, other, value in found if {one, other} == pair)
 
 
-def pair_table(found, pairs=MATCHED_PAIRS):
-    lines = ["| Pair | First (fF) | Second (fF) | Difference (fF) |", "|---|---|---|---|"]
-    for first, second in pairs:
-        one, other = net_capacitance(found, first), net_capacitance(found, second)
-        lines.append(f"| {first} / {second} | {one * 1e15:.3f} | {other * 1e15:.3f} | {(one - other) * 1e15:+.3f} |")
+def target_verdict(value_ff, most_ff):
+    # Round to 1e-6 fF before comparing, because float noise in a sum can lift a value exactly at its target above it
+    return "meets" if within(round(value_ff, 6), most_ff) else "misses"
 
-    # FEEDBACK rises with whichever output rose, so its coupling to each output must match too
+
+def ceiling_table(found, ceilings=WIRING_CEILINGS_FF):
+    lines = ["| Net | Wiring (fF) | Ceiling (fF) | Verdict |", "|---|---|---|---|"]
+    for net, most in ceilings.items():
+        value = net_capacitance(found, net) * 1e15
+        lines.append(f"| {net} | {value:.3f} | {most:.3f} | {target_verdict(value, most)} |")
+    return lines
+
+
+def _matched_cells(one, other, most, digits):
+    difference = (one - other) * 1e15
+    return (f"{one * 1e15:.{digits}f} | {other * 1e15:.{digits}f} | {difference:+.{digits}f} | {most:.{digits}f} "
+            f"| {target_verdict(abs(difference), most)}")
+
+
+def pair_table(found, pairs=MATCHED_PAIRS, most=PAIR_MATCH_FF):
+    lines = ["| Pair | First (fF) | Second (fF) | Difference (fF) | Allowed difference (fF) | Verdict |",
+             "|---|---|---|---|---|---|"]
+    for first, second in pairs:
+        cells = _matched_cells(net_capacitance(found, first), net_capacitance(found, second), most, 3)
+        lines.append(f"| {first} / {second} | {cells} |")
+
+    # List FEEDBACK's coupling to each output without a target
+    # FEEDBACK rises with whichever output rose, so the two couplings should stay alike.
     one, other = coupling(found, "FEEDBACK", "Y"), coupling(found, "FEEDBACK", "Y_N")
-    lines.append(f"| FEEDBACK to Y / to Y_N | {one * 1e15:.3f} | {other * 1e15:.3f} | {(one - other) * 1e15:+.3f} |")
+    lines += ["", "| Coupling | First (fF) | Second (fF) | Difference (fF) |", "|---|---|---|---|",
+              f"| FEEDBACK to Y / to Y_N | {one * 1e15:.3f} | {other * 1e15:.3f} | {(one - other) * 1e15:+.3f} |"]
+    return lines
+
+
+# Pin capacitance of a Liberty file
+
+LIBERTY_TOKEN = re.compile(r'(?P<space>\s+|/\*.*?\*/|\\[ \t]*\r?\n)|(?P<string>"[^"\n]*")|(?P<mark>[(){}:;,])'
+                           r'|(?P<word>[^\s(){}:;,"/\\]+)', re.S)
+LIBERTY_NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
+
+
+@dataclass
+class LibertyGroup:
+    kind: str
+    names: tuple
+    line: int
+    attributes: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def children(self, kind, name=None):
+        return [group for group in self.groups if group.kind == kind and (name is None or name in group.names)]
+
+
+def liberty_tokens(text, source):
+    """(kind, text, line) of every token, without blanks, comments and line continuations."""
+    tokens = []
+    line = 1
+    position = 0
+    while position < len(text):
+        match = LIBERTY_TOKEN.match(text, position)
+        if not match:
+            raise StudyError(f"{source} line {line}: cannot read '{text[position:position + 20].splitlines()[0]}'")
+        if match.lastgroup != "space":
+            tokens.append((match.lastgroup, match.group(), line))
+        line += match.group().count("\n")
+        position = match.end()
+    return tokens
+
+
+def _token(tokens, index, source):
+    if index >= len(tokens):
+        raise StudyError(f"{source} ends in the middle of a statement")
+    return tokens[index]
+
+
+def _liberty_arguments(tokens, index, source):
+    """Values between parentheses, quotes removed, and the index after the closing one."""
+    if _token(tokens, index, source)[1] == ")":
+        return (), index + 1
+    values = []
+    while True:
+        kind, text, line = _token(tokens, index, source)
+        if kind not in ("word", "string"):
+            raise StudyError(f"{source} line {line}: expected a value, found '{text}'")
+        values.append(text.strip('"'))
+        _, text, line = _token(tokens, index + 1, source)
+        index += 2
+        if text == ")":
+            return tuple(values), index
+        if text != ",":
+            raise StudyError(f"{source} line {line}: expected ',' or ')', found '{text}'")
+
+
+def _liberty_body(tokens, index, group, source):
+    """Statements of a group up to its closing brace, and the index after it."""
+    while True:
+        if index == len(tokens):
+            if group.kind:
+                raise StudyError(f"{source}: {group.kind} ({', '.join(group.names)}) from line {group.line} "
+                                 "is not closed")
+            return index
+        kind, text, line = tokens[index]
+        if text == "}":
+            if not group.kind:
+                raise StudyError(f"{source} line {line}: '}}' closes no group")
+            return index + 1
+        if kind != "word":
+            raise StudyError(f"{source} line {line}: expected a name, found '{text}'")
+
+        # Read a simple attribute, a complex attribute or a group
+        following = _token(tokens, index + 1, source)[1]
+        if following == ":":
+            value_kind, value, _ = _token(tokens, index + 2, source)
+            end = _token(tokens, index + 3, source)
+            if value_kind not in ("word", "string") or end[1] != ";":
+                raise StudyError(f"{source} line {line}: attribute {text} needs one value and a ';'")
+            group.attributes.setdefault(text, []).append((value, line))
+            index += 4
+        elif following == "(":
+            values, index = _liberty_arguments(tokens, index + 2, source)
+            after = _token(tokens, index, source)[1]
+            if after == "{":
+                child = LibertyGroup(text, values, line)
+                index = _liberty_body(tokens, index + 1, child, source)
+                group.groups.append(child)
+            elif after == ";":
+                group.attributes.setdefault(text, []).append((values, line))
+                index += 1
+            else:
+                raise StudyError(f"{source} line {line}: {text} (...) needs '{{' or ';' after it, found '{after}'")
+        else:
+            raise StudyError(f"{source} line {line}: {text} needs ':' or '(' after it, found '{following}'")
+
+
+def liberty_library(text, source="Liberty"):
+    """The one library group of a Liberty text."""
+    top = LibertyGroup("", (), 0)
+    _liberty_body(liberty_tokens(text, source), 0, top, source)
+    if top.attributes or len(top.groups) != 1 or top.groups[0].kind != "library" or len(top.groups[0].names) != 1:
+        raise StudyError(f"{source} holds no single library group")
+    return top.groups[0]
+
+
+def liberty_number(value, source, line, name):
+    if not (isinstance(value, str) and LIBERTY_NUMBER.fullmatch(value)):
+        raise StudyError(f"{source} line {line}: {name} '{value}' is not a number")
+    return float(value)
+
+
+def capacitance_unit(library, source="Liberty"):
+    """Farads of one unit of the library's capacitive_load_unit."""
+    found = library.attributes.get("capacitive_load_unit", [])
+    if len(found) != 1:
+        raise StudyError(f"{source} has {len(found)} capacitive_load_unit attributes, one needed")
+    values, line = found[0]
+    if not (isinstance(values, tuple) and len(values) == 2 and values[1].lower() in CAPACITANCE_UNITS):
+        raise StudyError(f"{source} line {line}: capacitive_load_unit {values} is not a number and ff or pf")
+    scale = liberty_number(values[0], source, line, "capacitive_load_unit")
+    if not scale > 0:
+        raise StudyError(f"{source} line {line}: capacitive_load_unit {scale} is not positive")
+    return scale * CAPACITANCE_UNITS[values[1].lower()]
+
+
+def pin_capacitances(text, cell=LIBERTY_CELL, pins=tuple(itertools.chain(*MATCHED_PINS)), source="Liberty"):
+    """Library name, and the capacitance attribute of each of the cell's pins in F."""
+    library = liberty_library(text, source)
+    unit = capacitance_unit(library, source)
+    cells = library.children("cell", cell)
+    if len(cells) != 1:
+        raise StudyError(f"{source} has {len(cells)} cells {cell}, one needed")
+
+    found = {}
+    for pin in pins:
+        groups = cells[0].children("pin", pin)
+        if len(groups) != 1:
+            raise StudyError(f"{source}: {cell} has {len(groups)} pins {pin}, one needed")
+        values = groups[0].attributes.get("capacitance", [])
+        if len(values) != 1:
+            raise StudyError(f"{source}: pin {pin} of {cell} has {len(values)} capacitance attributes, one needed")
+        written, line = values[0]
+        value = liberty_number(written, source, line, f"capacitance of pin {pin}")
+        if not value > 0:
+            raise StudyError(f"{source} line {line}: capacitance {value} of pin {pin} is not positive")
+        found[pin] = value * unit
+    return library.names[0], found
+
+
+def read_pin_capacitances(path, cell=LIBERTY_CELL, pins=tuple(itertools.chain(*MATCHED_PINS))):
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"Liberty file missing: {path}")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise StudyError(f"{path} is not a text file") from None
+    return pin_capacitances(text, cell, pins, str(path))
+
+
+def pin_table(libraries, pairs=MATCHED_PINS, most=PIN_MATCH_FF):
+    """Each matched pin pair of each library against its allowed difference; libraries holds (name, capacitances)."""
+    lines = ["| Library | Pins | First (fF) | Second (fF) | Difference (fF) | Allowed difference (fF) | Verdict |",
+             "|---|---|---|---|---|---|---|"]
+    for name, found in libraries:
+        for first, second in pairs:
+            missing = [pin for pin in (first, second) if pin not in found]
+            if missing:
+                raise StudyError(f"{name}: no capacitance read for pin {', '.join(missing)}")
+            lines.append(f"| {name} | {first} / {second} | {_matched_cells(found[first], found[second], most, 4)} |")
     return lines
 
 
@@ -950,6 +1156,9 @@ def main(argv=None):
                         help="run energy and delay on the extracted netlists in FOLDER (default: the last sign-off "
                              "run's)")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners of an --extracted study")
+    parser.add_argument("--liberty", action="append", metavar="FILE",
+                        help=f"Liberty file whose {LIBERTY_CELL} pin capacitances an --extracted study compares; "
+                             f"repeat for more (default: {' and '.join(LIBERTY_FILES)})")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     if args.extracted:
@@ -1022,6 +1231,15 @@ def extracted_main(args):
     try:
         kit = kit_root()
         limits = read_limits(args.limits)
+
+        # Judge the layout targets before the runs, so that a missing net, pin or file stops the study early
+        netlist = Path(args.extracted) / "CRSABL_AND2.spice"
+        if not netlist.is_file():
+            raise StudyError(f"extracted netlist missing: {netlist}")
+        found = capacitors(netlist.read_text(), str(netlist))
+        wiring = [*ceiling_table(found), "", *pair_table(found)]
+        pins = pin_table([read_pin_capacitances(path) for path in args.liberty or LIBERTY_FILES])
+
         runs = extracted_runs(corners)
         print(f"study: {len(runs)} ngspice runs on {args.extracted}, {args.jobs} at a time", flush=True)
         figures = run_all(runs, out, Netlists(extracted=args.extracted), args.benches, kit, max(1, args.jobs))
@@ -1030,8 +1248,6 @@ def extracted_main(args):
         masking = masking_lines(energy, limits, corners)
         energy_rows = energy_table(energy, {corner: energy[(corner, "SABL_AND2")] for corner in corners})
         cycles = cycle_table({gate: energy[(corners[0], gate)] for gate in GATES})
-        netlist = Path(args.extracted) / "CRSABL_AND2.spice"
-        pairs = pair_table(capacitors(netlist.read_text(), str(netlist)))
     except (KitError, StudyError, SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -1042,9 +1258,10 @@ def extracted_main(args):
               f"## Energy of each cycle at {corners[0]}", "", *cycles, "",
               "## Masking figures", "", *[f"- {line}" for line in masking], "",
               "## CLK to output delay", "", *delay_table(delays, limits), "",
-              "## Wiring capacitance of the matched nets of CRSABL_AND2", "", *pairs, ""]
+              "## Wiring capacitance of CRSABL_AND2", "", *wiring, "",
+              f"## Liberty pin capacitance of {LIBERTY_CELL}", "", *pins, ""]
     (out / "study.md").write_text("\n".join(report))
-    print("\n".join(["", *energy_rows, "", *masking, "", *delay_table(delays, limits), "", *pairs, ""]))
+    print("\n".join(["", *energy_rows, "", *masking, "", *delay_table(delays, limits), "", *wiring, "", *pins, ""]))
     print(f"study: wrote {out / 'study.md'}")
     return 0
 
