@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds the findings of the design review of the architecture (R1 to R14), of a second review of the plan (S1 to S6), which read the plan and ran no simulation, and of later reviews that probed the landed cells with their own decks or the kit's DRC (R15 to R20). Every row names the bench, check or run that covers it, and a row whose part is not built yet names that part and stands on the pending list (``signoff/pending``) until the part lands. When you land a part, you update its rows here and its entries in the pending list together.
+This table holds the findings of the design review of the architecture (R1 to R14), of a second review of the plan (S1 to S6), which read the plan and ran no simulation, and of later reviews that probed the landed cells with their own decks or the kit's DRC (R15 to R21 and R27). Every row names the bench, check or run that covers it, and a row whose part is not built yet names that part and stands on the pending list (``signoff/pending``) until the part lands. When you land a part, you update its rows here and its entries in the pending list together.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - medium
      - The energy_ratio limit counted the 10 fF load (14.4 fJ at tt), which charge recycling cannot save. With a gate energy near 14 fJ, a correct CRSABL gate would still land near 0.89.
      - energy_ratio uses the gate's own energy from separate sources less C_L VDD^2, as E_tot in Charge Recycling Sense Amplifier Based Logic (Tiri, Verbauwhede), section 2.4. NED and NSD stay on the total energy from the supply.
-     - ``python -m efras.energy post``, the energy bench's post-script, takes C_L VDD^2 off the mean VDD energy for E_int. ``tests/test_energy.py`` checks it against a hand calculation on a bench output written for the test, and the R19 run below checks C_L VDD^2 itself. The energy_ratio row misses at 0.908 (tt) and 0.924 (ss_hot) in ``signoff run signoff/efras.toml`` on 2026-12-20 and stands in pending.
+     - ``python -m efras.energy post``, the energy bench's post-script, takes C_L VDD^2 off the mean VDD energy for E_int. ``tests/test_energy.py`` checks it against a hand calculation on a bench output written for the test, and the R19 run below checks C_L VDD^2 itself. With the 14-site CRSABL_AND2 the energy_ratio row meets at 0.848 (tt) and misses at 0.859 (ss_hot) in ``signoff run signoff/efras.toml`` on 2026-12-20, and the miss stands in pending.
    * - R13
      - medium
      - LSUP_X4 was characterised only up to 400 fF but was meant to drive a pad of 12 to 15 pF. At ss and 125 C a 16 um output PMOS needs about 16 ns there, so a 5 ns limit cannot hold and the tables would be extrapolated.
@@ -101,7 +101,7 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - medium
      - The sizing study ran on schematics only. Extraction raised SABL_AND2's own energy from 13.9 fJ to 17.8 fJ and CRSABL_AND2's from 14.7 fJ to 27.9 fJ at tt, so a choice made on the schematic alone can reverse after layout. The project's own runs give the same figures.
      - The study also runs on the extracted netlists and reports both, and a design choice stands only when it holds after extraction.
-     - ``python -m efras.study --extracted``, whose tables stand beside the schematic ones in the specification results, each naming its run. The pass pair's schematic advantage (0.68 of SABL_AND2's gate energy) did not hold after extraction (1.01), which the results record as a miss. The extracted delay ratio set the width of CRSABL_AND2's foot.
+     - ``python -m efras.study --extracted``, whose tables stand beside the schematic ones in the specification results, each naming its run. The pass pair's schematic advantage (0.68 of SABL_AND2's gate energy) did not hold on the 20-site layout after extraction (1.01), and the 14-site layout brings it to 0.821 at tt (R21). The extracted delay ratio set the width of CRSABL_AND2's foot.
    * - R19
      - medium
      - A hand check of energy per cycle as C_L VDD^2 plus the extracted wiring capacitance can't catch a factor of 2, because the devices' own capacitance sits in the models.
@@ -112,6 +112,16 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - ``at = {temp = [-40, 125]}`` replaces a corner's own temperature, so the energy, charge-sharing, level-shifter switching and isolation rows never ran tt at 27 C in CI, and the corner sweep would never have run ss_150 at 150 C.
      - Each such row has a twin, NAME_corner, that runs at the corner's own temperature. The twins are in the locked limits.
      - The ``_corner`` rows of ``signoff/efras.limits.toml`` at both CI corners. The rows of built cells and benches run in CI, the AND2 gates' energy twins among them, with tt at 27 C (``signoff run signoff/efras.toml`` on 2026-12-20). SABL_AND2's energy twins miss and stand in pending with their values, as do the twins of unbuilt gates. The ``make corners`` half is listed under ``corners:spec``.
+   * - R21
+     - high
+     - With domino drivers the extracted CRSABL_AND2 saved 40% of SABL_AND2's clock energy but only 2% of its internal energy, so the energy ratio was 0.908 at tt and 0.924 at ss_hot. Its FEEDBACK, Y and Y_N nets switch every cycle and carried 3.94, 2.82 and 2.85 fF of wiring across a 20-site cell, against 0.35 fF on each SABL_AND2 output, and its sense nodes differed by 0.20 fF.
+     - Both rails are mirror images, the two sense nodes, the two outputs and the feedback network's two inputs match within 0.05 fF after extraction, nets that switch every cycle are short, and a CRSABL cell is no wider than its SABL twin plus two sites.
+     - CRSABL_AND2 is drawn again in 14 sites with MP6 and MP7 between the restorers (cell note, Layout). ``python -m efras.study --extracted`` on the sign-off run of 2026-12-20 judges the wiring targets: FEEDBACK 1.205 fF, Y 1.155 fF and Y_N 1.114 fF meet their ceilings, the SENSE (0.028 fF) and Y (0.041 fF) pairs meet, and the TAIL pair (0.196 fF) and the B / B_N pin capacitance (0.126 fF) miss and stand in pending. In the same run the energy_ratio row gives 0.848 at tt and 0.859 at ss_hot, and the ss_hot miss stands in pending with its cause, the clock track.
+   * - R27
+     - medium
+     - The energy, energy_ratio and peak_current benches each ran the energy deck, so every point ran it three times. The CI budget also held a figure measured with five cells.
+     - The energy_ratio and peak_current rows take their figures from the energy bench, which prints every figure in one run. The budget is kept per cell and per row and projected to 13 cells before each item that adds a cell or a bench lands.
+     - ``python -m efras.energy post`` prints ``crsabl_and2_over_sabl_and2`` and ``peak_crsabl_and2_over_sabl_and2`` beside NED and NSD, and ``signoff/efras.toml`` holds the energy bench only. ``tests/test_energy.py`` checks both ratios against a hand calculation on a bench output written for the test. The projection to 13 cells comes with the XOR2 charge-sharing issue and is not written yet.
    * - S1
      - high
      - In CRSABL_AND2 at ss and -40 C, A can rise while B and B_N are still 0. W then takes charge from the node behind Y and Y can pulse high before the latch recovers, and the bench prints 1 although the pulse would already have evaluated the next domino gate.

@@ -349,10 +349,11 @@ Energy masking
 The energy bench (``benches/energy.sp``, written by ``python -m efras.energy deck``) runs SABL_AND2 and CRSABL_AND2 side by side, each on a VDD of its own with 10 fF on each output. Each input pair comes from a pair of domino drivers (out = CLK & operand), CLK comes from an inverter, and both kinds of driver sit on supplies of their own, as in the measurement setup of Charge Recycling Sense Amplifier Based Logic (Tiri, Verbauwhede), section 2.4. An unloaded copy of each driver runs on a further supply, and its energy is taken off the loaded driver's, so E_clk and E_data are the parts of the drivers' energy spent in the gate (R15). The operands step through the 16 transitions from one value of A,B to the next, one per 50 ns cycle. The post-script ``python -m efras.energy post`` takes each cycle's energy from the gate's VDD, from one falling CLK edge to the next, and gives:
 
 - NED = (max - min) / max and NSD = population std / mean of the 16 cycle energies, on the total from the gate's VDD;
-- E_int, the mean cycle energy less C_L VDD^2 for the one output that rises, and E_tot = E_int + E_clk + E_data, the gate energy of the energy_ratio row (R12);
-- the peak VDD current over the 16 cycles, for the peak_current row.
+- E_int, the mean cycle energy less C_L VDD^2 for the one output that rises, and E_tot = E_int + E_clk + E_data, the gate energy (R12);
+- the peak VDD current over the 16 cycles;
+- CRSABL_AND2's E_tot and peak current over SABL_AND2's, the figures of the energy_ratio and peak_current rows, so the deck runs once per point for every row (R27).
 
-It refuses a run whose 16 cycles do not add up to the whole run within 1%, or whose E_clk lies outside a factor of 1.5 of C_clk VDD^2 (R19, R15). The values below were made by ``signoff run signoff/efras.toml`` on 2026-12-20 and read from the post-script's output in ``build/signoff/efras/spec/``. The tt rows at 27 C are the ``_corner`` twins (R20).
+It refuses a run whose 16 cycles do not add up to the whole run within 1%, or whose E_clk lies outside a factor of 1.5 of C_clk VDD^2 (R19, R15). The values below were made by ``signoff run signoff/efras.toml`` on 2026-12-20 on the 14-site CRSABL_AND2 layout and read from the post-script's output in ``build/signoff/efras/spec/``. The tt rows at 27 C are the ``_corner`` twins (R20).
 
 .. list-table::
    :header-rows: 1
@@ -363,30 +364,30 @@ It refuses a run whose 16 cycles do not add up to the whole run within 1%, or wh
      - CRSABL_AND2 NED
      - CRSABL_AND2 NSD
    * - tt, -40 C
-     - 0.0304
-     - 0.0089
-     - 0.0171
-     - 0.0048
-   * - tt, 27 C
-     - 0.0305
-     - 0.0089
-     - 0.0166
-     - 0.0048
-   * - tt, 125 C
      - 0.0301
+     - 0.0088
+     - 0.0251
+     - 0.0084
+   * - tt, 27 C
+     - 0.0308
+     - 0.0089
+     - 0.0233
+     - 0.0080
+   * - tt, 125 C
+     - 0.0299
      - 0.0087
-     - 0.0175
-     - 0.0049
+     - 0.0202
+     - 0.0067
    * - ss_hot, -40 C
      - 0.0310
-     - 0.0092
-     - 0.0212
-     - 0.0059
+     - 0.0091
+     - 0.0275
+     - 0.0091
    * - ss_hot, 125 C
-     - 0.0305
+     - 0.0306
      - 0.0089
-     - 0.0166
-     - 0.0049
+     - 0.0238
+     - 0.0080
    * - Limit
      - 0.02
      - 0.005
@@ -404,63 +405,63 @@ It refuses a run whose 16 cycles do not add up to the whole run within 1%, or wh
      - Paper, SABL / CRSABL (0.18 um, 1.8 V)
    * - Mean energy from VDD per cycle
      - 32.71 fJ
-     - 32.37 fJ
+     - 29.15 fJ
      - 26.00 fJ
-     - 26.12 fJ
-     -
+     - 23.45 fJ
+     - 
    * - E_int
      - 18.31 fJ
-     - 17.97 fJ
+     - 14.75 fJ
      - 14.34 fJ
-     - 14.46 fJ
+     - 11.79 fJ
      - 28.7 / 21.9 fJ (inverter, Table I)
    * - E_clk
-     - 4.33 fJ
-     - 2.58 fJ
+     - 4.34 fJ
+     - 4.14 fJ
      - 3.52 fJ
-     - 2.07 fJ
+     - 3.33 fJ
      - 5.0 / 2.9 fJ (inverter, Table I)
    * - E_data
      - 3.34 fJ
-     - 3.05 fJ
-     - 2.66 fJ
-     - 2.42 fJ
+     - 3.15 fJ
+     - 2.65 fJ
+     - 2.50 fJ
      - 0.7 / 0.9 fJ (inverter, Table I)
    * - E_tot
      - 25.98 fJ
-     - 23.60 fJ
+     - 22.04 fJ
      - 20.51 fJ
-     - 18.95 fJ
+     - 17.62 fJ
      - 42.7 / 33.1 fJ (AND2, Table II)
    * - Energy ratio, CRSABL over SABL (limit 0.85)
-     - 0.908
-     -
-     - 0.924
-     -
+     - 0.848
+     - 
+     - 0.859
+     - 
      - 0.78 (AND2, Table II)
    * - Peak VDD current
      - 95.6 uA
-     - 38.3 uA
-     - 51.4 uA
-     - 21.0 uA
+     - 42.9 uA
+     - 51.3 uA
+     - 23.5 uA
      - 8.9 / 3.3 mA (S9 box, Table III)
    * - Peak ratio, CRSABL over SABL (limit 0.60)
-     - 0.401
-     -
-     - 0.408
-     -
+     - 0.449
+     - 
+     - 0.458
+     - 
      - 0.37 (S9 box, Table III)
    * - CLK to output delay, slowest input (delay_ratio bench)
      - 449 ps
-     - 632 ps
+     - 528 ps
      - 748 ps
-     - 1093 ps
+     - 895 ps
      - 312 / 452 ps (AND2, Table II)
    * - NED, NSD
-     - 0.0305, 0.0089
-     - 0.0166, 0.0048
-     - 0.0305, 0.0089
-     - 0.0166, 0.0049
+     - 0.0308, 0.0089
+     - 0.0233, 0.0080
+     - 0.0306, 0.0089
+     - 0.0238, 0.0080
      - 0.005 / 0.013 and 5e-7 / 11e-7 (S9 box, Table III)
 
 The paper's figures are context only. They are for a 0.18 um process at 1.8 V, for other cells or a whole S-box, and with the paper's own sizing.
@@ -469,12 +470,14 @@ The paper's figures are context only. They are for a 0.18 um process at 1.8 V, f
 
    Energy per cycle from each gate's VDD at tt and 27 C, from the run above, drawn by ``python -m efras.energy plot --run-log build/signoff/efras/spec/energy/tt/run.log --out doc/energy_tt.svg``. The y axis starts near the least cycle, so the spread shows.
 
-CRSABL_AND2 meets NED and NSD at four of the five points and misses both at ss_hot and -40 C, where its precharge levels are lowest. SABL_AND2 misses both at every point: its cycle energy depends on the previous cycle's operands, about 0.5 fJ more after 00 than after 11, which points at an internal node of the DPDN that keeps charge from one evaluation to the next. With ideal input sources the extracted study gave SABL_AND2 an NED of 0.0137 and an NSD of 0.0039 at tt (section SABL_AND2 and CRSABL_AND2 after extraction), so the domino drivers more than double its spread. The cause is not pinned down yet. The energy ratio misses at 0.908 and 0.924. CRSABL_AND2 saves 40% of E_clk, but its E_int is within 2% of SABL_AND2's, because the feedback network's wiring across the cell (FEEDBACK 3.9 fF, Y and Y_N 2.8 fF each) switches every cycle. The peak current rows pass. Each miss stands in ``signoff/pending`` with its values.
+The 14-site layout of CRSABL_AND2 (section After extraction) brings its E_int 16% below SABL_AND2's at tt, where the 20-site layout before it saved only 2%, and its delay ratio from 1.41 to 1.17. Its E_clk is only 5% below SABL_AND2's, against 40% before, because CLK now runs on a Metal1 track from MP0 to the foot, and a mirrored CLK track keeps the clock's coupling to the tail and sense tracks alike on both rails. The energy ratio therefore meets its limit at tt (0.848) and misses at ss_hot (0.859). The peak current rows pass.
+
+Both gates miss NED and NSD at every point. Their cycle energies depend on the previous cycle's operands more than on the present ones. At tt and 27 C a CRSABL_AND2 cycle costs 0.52 fJ less after 11 and 0.27 fJ less after 01 than after 00, while the present operands move it by 0.12 fJ at most, and SABL_AND2 shows the same pattern (0.71 fJ after 11). This memory effect, not the matched wiring of the two rails, sets the spread (R22), and the SABL_AND2 masking issue studies it. With the 20-site layout CRSABL_AND2 met NED and NSD at four of the five points (NED 0.0166 at tt and 27 C, on a mean 3.2 fJ higher), in the sign-off run at f243e41. Each miss stands in ``signoff/pending`` with its values.
 
 Characterisation
 ----------------
 
-``make lib`` characterises the five built cells at tt and ss_hot on the netlists of ``signoff extract``, as the README describes under Timing and power views, and writes ``lib/efras_tt_1p20V_27C.lib``, ``lib/efras_ss_hot_1p08V_125C.lib`` and the Verilog models. The figures below are read from those files, written by ``make models`` on 2026-12-20 on the layouts after the stacking fix, at 40 ps input slew and 4 fF on each output. Energies are per transition from the supplies, less leakage and, for a rising output, less the load's C V^2. Leakage is the mean over every legal input state.
+``make lib`` characterises the five built cells at tt and ss_hot on the netlists of ``signoff extract``, as the README describes under Timing and power views, and writes ``lib/efras_tt_1p20V_27C.lib``, ``lib/efras_ss_hot_1p08V_125C.lib`` and the Verilog models. The figures below are read from those files, written by ``make models`` on 2026-12-20 on the layouts after the stacking fix and, for CRSABL_AND2, on its 14-site layout, at 40 ps input slew and 4 fF on each output. Energies are per transition from the supplies, less leakage and, for a rising output, less the load's C V^2. Leakage is the mean over every legal input state.
 
 .. list-table::
    :header-rows: 1
@@ -544,24 +547,24 @@ Characterisation
      - 336 pW
    * - CRSABL_AND2, CLK to Y
      - tt
-     - 491 / 542 ps
-     - 330 / 520 ps
-     - 11.19 / 7.16 fJ
-     - CLK 1.90 fF, data 0.87 to 0.93 fF
+     - 399 / 485 ps
+     - 257 / 465 ps
+     - 7.97 / 6.68 fJ
+     - CLK 2.96 fF, data 0.84 to 1.01 fF
      - 76 pW
    * - CRSABL_AND2, CLK to Y
      - ss_hot
-     - 836 / 1122 ps
-     - 488 / 1145 ps
-     - 8.79 / 5.30 fJ
-     - CLK 1.83 fF, data 0.85 to 0.91 fF
+     - 669 / 990 ps
+     - 394 / 1028 ps
+     - 6.34 / 4.87 fJ
+     - CLK 2.88 fF, data 0.82 to 1.00 fF
      - 417 pW
 
-``signoff run signoff/efras.toml`` on the same files, on 2026-12-20, passes logic (28 items), liberty (55) and arcs (204) for all five cells at both corners, and rebuilt holds the committed Liberty and Verilog equal to the ones CI builds. In arcs, every delay lies within 1.3% of ngspice's delay in the slowest side state that the arc allows, except LSDN_X1's near-zero point below (1.29 ps against 1.22 ps). Every slew lies within 2.2%, each energy within 4.2% and each leakage state within 0.2%, and each pin capacitance within the range that ngspice gives. The check simulates each delay in every side state that the arc allows, while the tables hold only the state that was slowest at 40 ps and 4 fF. ``tests/test_characterise.py`` compares LSDN_X1 at tt, 40 ps and 4 fF with a second deck that measures by ngspice's own ``.meas`` lines (``tests/cases/characterise_lsdn_point.sp``). After the stacking fix the characteriser gives 63.88 ps and 423.18 ps against 63.88 ps and 423.18 ps, and 0.938 fJ and 9.886 fJ against 0.938 fJ and 9.914 fJ. The test holds them within 3%, and the two edges differ by a factor of 6.6 in delay and 10.5 in energy, so a swapped edge or a factor of 2 fails it.
+``signoff run signoff/efras.toml`` on the same files, on 2026-12-20, passes every logic, liberty and arcs item of the five cells at both corners (29, 63 and 204 items, the others belonging to cells not built yet), and rebuilt holds the committed Liberty and Verilog equal to the ones CI builds. The accuracy figures that follow were read from the run before the 14-site CRSABL_AND2 layout and were not read again for this one. In arcs, every delay lies within 1.3% of ngspice's delay in the slowest side state that the arc allows, except LSDN_X1's near-zero point below (1.29 ps against 1.22 ps). Every slew lies within 2.2%, each energy within 4.2% and each leakage state within 0.2%, and each pin capacitance within the range that ngspice gives. The check simulates each delay in every side state that the arc allows, while the tables hold only the state that was slowest at 40 ps and 4 fF. ``tests/test_characterise.py`` compares LSDN_X1 at tt, 40 ps and 4 fF with a second deck that measures by ngspice's own ``.meas`` lines (``tests/cases/characterise_lsdn_point.sp``). After the stacking fix the characteriser gives 63.88 ps and 423.18 ps against 63.88 ps and 423.18 ps, and 0.938 fJ and 9.886 fJ against 0.938 fJ and 9.914 fJ. The test holds them within 3%, and the two edges differ by a factor of 6.6 in delay and 10.5 in energy, so a swapped edge or a factor of 2 fails it.
 
 Three properties of the cells show in the tables and matter when you use them:
 
-- CRSABL_AND2's outputs are slow. Its fall transition, at CLK falling, is 520 ps at tt and 1145 ps at ss_hot with 4 fF, because the outputs discharge through the weak two-transistor restorer. That is beyond the 400 ps top of the slew index, so a gate that CRSABL_AND2 drives sees an input slew outside its tables. Keep CRSABL_AND2's loads to a few femtofarads and its clock slow, as the test die does at 20 MHz.
+- CRSABL_AND2's outputs are slow. Its fall transition, at CLK falling, is 465 ps at tt and 1028 ps at ss_hot with 4 fF, because the outputs discharge through the weak two-transistor restorer. That is beyond the 400 ps top of the slew index, so a gate that CRSABL_AND2 drives sees an input slew outside its tables. Keep CRSABL_AND2's loads to a few femtofarads and its clock slow, as the test die does at 20 MHz.
 - At the 400 ps ramp with 1 fF, LSDN_X1's X crosses half swing within about 1 ps of A, because on a slow ramp the input stage trips close to half of VDDH and the output stage adds almost nothing. The first layout gave -0.09 ps there at tt (X crossed while A was at 1.646 V), and the layout after the stacking fix gives 1.3 ps, so a delay near zero is normal for this point.
 - LSUP_X1 draws from VDDH for about 4 ns after each edge at ss_hot, well after X has settled, while its latch finishes flipping. The characteriser gives its edges 5 ns so that this energy is counted.
 
@@ -626,7 +629,7 @@ Every network gives the right outputs in every cycle at all seven corners and pa
 After extraction
 ~~~~~~~~~~~~~~~~
 
-``python -m efras.study --extracted`` runs the same energy and delay decks on the netlists that a sign-off run left in ``build/signoff/efras/netlists/``, at all seven corners, and reads the wiring capacitance of CRSABL_AND2's matched nets from the same netlist. It writes ``build/study/extracted/study.md`` in about 2 minutes at 4 runs at a time. The present network is the committed one. The first network's figures come from the same command, run with ``--extracted`` on a copy of the netlists that ``signoff run`` extracted at the commit before this network landed (d2ff542). Both runs were made on 2026-12-20.
+``python -m efras.study --extracted`` runs the same energy and delay decks on the netlists that a sign-off run left in ``build/signoff/efras/netlists/``, at all seven corners, and reads the wiring capacitance of CRSABL_AND2's matched nets from the same netlist. It writes ``build/study/extracted/study.md`` in about 2 minutes at 4 runs at a time. The first network's figures come from the same command, run with ``--extracted`` on a copy of the netlists that ``signoff run`` extracted at the commit before this network landed (d2ff542). The pass pair's figures come from two layouts of the committed schematic: the 20-site layout, whose two feedback PMOS sat at the ends of the network row, from the runs given here while it was the committed layout, and the 14-site layout of the cell note, run on the netlists of ``signoff run signoff/efras.toml`` with that layout. All runs were made on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -635,10 +638,14 @@ After extraction
      - Limit
      - First network, tt
      - First network, ss_hot
-     - Pass pair, tt
-     - Pass pair, ss_hot
+     - Pass pair, 20 sites, tt
+     - Pass pair, 20 sites, ss_hot
+     - Pass pair, 14 sites, tt
+     - Pass pair, 14 sites, ss_hot
    * - SABL_AND2 mean energy per cycle
      -
+     - 32.17 fJ
+     - 25.62 fJ
      - 32.17 fJ
      - 25.62 fJ
      - 32.17 fJ
@@ -649,8 +656,12 @@ After extraction
      - 34.12 fJ
      - 32.33 fJ
      - 26.10 fJ
+     - 28.99 fJ
+     - 23.33 fJ
    * - SABL_AND2 NED / NSD
      - 0.02 / 0.005
+     - 0.0137 / 0.0039
+     - 0.0137 / 0.0039
      - 0.0137 / 0.0039
      - 0.0137 / 0.0039
      - 0.0137 / 0.0039
@@ -661,32 +672,44 @@ After extraction
      - 0.0656
      - 0.0160
      - 0.0161
+     - 0.0203 (miss)
+     - 0.0202 (miss)
    * - CRSABL_AND2 NSD
      - 0.005
      - 0.0223
      - 0.0228
      - 0.00476
      - 0.0050001 (miss)
+     - 0.0064 (miss)
+     - 0.0065 (miss)
    * - Gate energy, CRSABL_AND2 over SABL_AND2
      - 0.85
      - 1.570 (17.77 fJ against 27.89 fJ)
      - 1.610
      - 1.009 (miss)
      - 1.035 (miss)
+     - 0.821
+     - 0.836
    * - Peak VDD current, CRSABL_AND2 over SABL_AND2
      - 0.60
      - 0.831
      - 0.575
      - 0.434
      - 0.363
+     - 0.502
+     - 0.466
    * - Delay ratio
      - 1.45 / 1.50
      - 1.372
      - 1.430
      - 1.408
      - 1.460
+     - 1.174
+     - 1.197
 
-The pass pair holds on the extracted gate for function, NED, peak current and delay, and it brings NSD from 0.022 to the limit. It does not bring the gate energy below SABL_AND2's. Extraction adds 8.5 fJ to CRSABL_AND2's gate energy at tt (9.47 fJ to 17.93 fJ) against 3.9 fJ for SABL_AND2 (13.86 fJ to 17.77 fJ). The network's nodes must cross the cell, because the two PMOS sit on the output risers at the two ends of the network row, which is the only place free of the network's vertical poly. FEEDBACK carries 3.9 fF of wiring and Y and Y_N 2.8 fF each, against 0.35 fF on each output of SABL_AND2, and all three rise in every cycle. The energy ratio and the ss_hot NSD therefore stand as misses, with their values in ``signoff/pending`` until the energy masking rows measure them with the specification's bench. At the five corners that CI does not run, the energy ratio misses too (0.92 to 1.06), NSD reaches 0.0055 at ss_cold, and the delay ratio at ss_cold is 2.29 against the 1.95 that the first study run set there. NED, peak current and the other delay ratios hold.
+On the 20-site layout the pass pair held on the extracted gate for function, NED, peak current and delay, and it brought NSD from 0.022 to the limit, but not the gate energy below SABL_AND2's. Extraction added 8.5 fJ to CRSABL_AND2's gate energy at tt (9.47 fJ to 17.93 fJ) against 3.9 fJ for SABL_AND2 (13.86 fJ to 17.77 fJ), because the two PMOS sat on the output risers at the two ends of the network row, so FEEDBACK (3.9 fF of wiring) and Y and Y_N (2.8 fF each) crossed the cell (R21).
+
+The 14-site layout puts MP6 and MP7 in the middle of the output row, between the restorers, with M1 straight above FEEDBACK's riser (cell note, Layout). It brings the gate energy to 0.821 of SABL_AND2's at tt and 0.836 at ss_hot with the study's ideal sources, and the delay ratio to 1.17 and 1.20. At the other five corners the ratio is 0.72 to 0.86, above 0.85 at sf (0.862) and ss_150 (0.856), and the delay ratio at ss_cold is 1.60, against the 1.95 that the first study run set there. NED and NSD are higher than on the 20-site layout (0.0203 and 0.0064 at tt, and 0.0195 to 0.0237 and 0.0062 to 0.0074 over the seven corners). The cycles that follow an evaluation of 11 cost about 0.45 fJ less than the others, while the present operands move a cycle by 0.2 fJ at most. Probes on copies of the extracted netlist at tt, run with the same command, left NED at 0.0203 to 0.0204 with 0.2 fF more on TAIL_Y, 0.3 fF more on W or 0.3 fF more on Z, and raised it to 0.0243 with 0.127 fF more between FEEDBACK and Y_N, so the spread comes from the previous cycle's operands and not from the pair differences below. The probes are edits of copies and not a committed command. The energy masking rows measure the same with the specification's bench.
 
 The clocked foot of CRSABL_AND2 was widened from 0.30 um to 0.45 um after the first extraction of the pass pair. With the foot at 0.30 um the extracted delay ratio was 1.444 at tt and 1.502 at ss_hot, against 1.45 and 1.50. Runs of the delay deck on that extracted netlist with one device group at a time scaled by 1.5 gave 1.454 at ss_hot for the foot, 1.429 for the four network NMOS and 1.346 for the latch PMOS. The foot costs no measurable energy (the schematic's 23.85 fJ becomes 23.87 fJ) and is one device, so it was chosen. The table above is for the 0.45 um foot. Those scaled runs were made on an edited copy of the netlist and are not a committed command.
 
@@ -694,27 +717,32 @@ The clocked foot of CRSABL_AND2 was widened from 0.30 um to 0.45 um after the fi
    :header-rows: 1
 
    * - Matched pair of CRSABL_AND2
-     - Wiring of the first
-     - Wiring of the second
-     - Difference
+     - 20 sites, first / second
+     - 20 sites, difference
+     - 14 sites, first / second
+     - 14 sites, difference
    * - SENSE_Y / SENSE_YN
-     - 2.567 fF
-     - 2.766 fF
+     - 2.567 / 2.766 fF
      - -0.199 fF
+     - 2.781 / 2.808 fF
+     - -0.028 fF
    * - TAIL_Y / TAIL_YN
-     - 1.088 fF
-     - 1.156 fF
+     - 1.088 / 1.156 fF
      - -0.068 fF
+     - 1.490 / 1.686 fF
+     - -0.196 fF
    * - Y / Y_N
-     - 2.817 fF
-     - 2.853 fF
+     - 2.817 / 2.853 fF
      - -0.036 fF
+     - 1.155 / 1.114 fF
+     - +0.041 fF
    * - FEEDBACK to Y / FEEDBACK to Y_N
-     - 1.112 fF
-     - 1.107 fF
+     - 1.112 / 1.107 fF
      - +0.006 fF
+     - 0.161 / 0.034 fF
+     - +0.128 fF
 
-The wiring is the sum of every extracted capacitor on the net. The SENSE pair differs by the same 0.2 fF as in the first layout, because the cross-coupling trunks of the sense row are unchanged. Adding 0.2 fF to either sense node of the extracted netlist raised NSD at tt from 0.0048 to 0.0056 or 0.0058, so the difference is not what sets NSD.
+The wiring is the sum of every extracted capacitor on the net. On the 14-site layout TAIL_YN carries 0.2 fF more than TAIL_Y. It couples to Z (0.16 fF) and to B_N (0.13 fF), which TAIL_Y does not, at its second contact, at the end of the network strip above the Z track and beside B_N's gate. The Y track that feeds MP7's gate runs under FEEDBACK's contact row, so FEEDBACK couples to Y more than to Y_N.
 
 The study also judges the layout targets of the CRSABL_AND2 floorplan. Each line of its report gives the value, the target and whether the value meets or misses it.
 
@@ -739,7 +767,7 @@ The study also judges the layout targets of the CRSABL_AND2 floorplan. Each line
 
 The pin capacitance is the ``capacitance`` attribute of each pin group of CRSABL_AND2, in the library's ``capacitive_load_unit``. By default the study reads the tt and ss_hot files under ``lib/``, and you can point it at other files with ``--liberty FILE``, given once per file. A missed target is reported and leaves the exit status at 0. A netlist without one of the nets, or a Liberty file that is missing or lacks the cell, a pin or a readable capacitance, stops the study with exit status 1 before any simulation starts.
 
-With the wiring given above, FEEDBACK (3.9 fF), Y and Y_N (2.8 fF each) are over their ceilings, and the SENSE and TAIL pairs miss their match while the Y pair meets it. The committed Liberty files meet both pin targets, with A and A_N at most 0.028 fF apart and B and B_N at most 0.044 fF apart.
+On the 14-site layout, in ``python -m efras.study --extracted`` on the netlists of the sign-off run on 2026-12-20, FEEDBACK (1.205 fF), Y (1.155 fF) and Y_N (1.114 fF) meet their ceilings, the SENSE and Y pairs meet their match and the TAIL pair misses it by 0.196 fF. In the committed Liberty, A and A_N are 0.026 fF apart at both corners and meet, and B and B_N are 0.126 fF apart at tt and 0.124 fF at ss_hot and miss. B_N couples 0.13 fF to TAIL_YN beside the second TAIL_YN contact, where B has no counterpart. The two misses stand in ``signoff/pending``. On the 20-site layout FEEDBACK and both outputs were over their ceilings and the SENSE and TAIL pairs missed.
 
 Sizing
 ~~~~~~

@@ -83,8 +83,8 @@ def test_figures_from_a_bench_output(cases, tmp_path):
     assert printed["SABL_AND2_e_data_fj"] == pytest.approx(3.0)
     sabl = 32e-15 - load + 4e-15 + 3e-15
     crsabl = 29e-15 - load + 2.5e-15 + 3e-15
-    assert printed["crsabl_over_sabl"] == pytest.approx(crsabl / sabl)
-    assert printed["peak_crsabl_over_sabl"] == pytest.approx(40 / 100)
+    assert printed["crsabl_and2_over_sabl_and2"] == pytest.approx(crsabl / sabl)
+    assert printed["peak_crsabl_and2_over_sabl_and2"] == pytest.approx(40 / 100)
 
 
 def test_missing_figure_fails(cases, tmp_path):
@@ -102,16 +102,15 @@ def test_garbled_figure_fails(cases):
         printed_figures(bench_output(cases / "energy_run.txt", replace=("3.40000e-14", "3.4e-1x4")))
 
 
-def test_post_script_prints_each_bench_figure(cases, tmp_path):
+def test_post_script_prints_every_row_figure_in_one_run(cases, tmp_path):
     (tmp_path / "run.log").write_text((cases / "energy_run.txt").read_text())
-    for bench, name in (("energy", "SABL_AND2_ned"), ("energy_ratio", "crsabl_over_sabl"),
-                        ("peak_current", "crsabl_over_sabl")):
-        result = subprocess.run([sys.executable, "-m", "efras.energy", "post", "--figure", bench],
-                                env={"SIGNOFF_DIR": str(tmp_path), "PYTHONPATH": str(ROOT / "src")},
-                                capture_output=True, text=True)
-        print(f"post {bench}: {result.stdout.splitlines()[:2]}")
-        assert result.returncode == 0, result.stderr
-        assert f"{name} = " in result.stdout
+    result = subprocess.run([sys.executable, "-m", "efras.energy", "post"],
+                            env={"SIGNOFF_DIR": str(tmp_path), "PYTHONPATH": str(ROOT / "src")},
+                            capture_output=True, text=True)
+    print(f"post: {result.stdout.splitlines()[:2]}")
+    assert result.returncode == 0, result.stderr
+    for name in ("SABL_AND2_ned", "CRSABL_AND2_nsd", "crsabl_and2_over_sabl_and2", "peak_crsabl_and2_over_sabl_and2"):
+        assert f"\n{name} = " in "\n" + result.stdout
 
 
 def test_post_script_without_bench_output_fails(tmp_path):

@@ -5,250 +5,231 @@ units microns
 
 # pSD band
 load CRSABL_AND2_pband -silent
-property MASKHINTS_PSD "-0.075 1.76 9.675 3.6"
-box 0um 0um 9.6um 3.78um
+property MASKHINTS_PSD "-0.075 1.76 6.795 3.6"
+box 0um 0um 6.72um 3.78um
 property FIXED_BBOX [box values]
 
 load CRSABL_AND2 -silent
 
 # Shapes
-box 4.395um 2.7um 5.205um 3.3um; paint pdiff
-box 4.735um 2.52um 4.865um 3.48um; paint poly
-box 4.465um 2.77um 4.625um 3.23um; paint pdc
-box 4.465um 2.72um 4.625um 3.28um; paint metal1
-box 4.975um 2.77um 5.135um 3.23um; paint pdc
-box 4.975um 2.72um 5.135um 3.28um; paint metal1
-box 2.44um 0.48um 3.97um 0.78um; paint ndiff
-box 2.78um 0.3um 2.91um 0.96um; paint poly
-box 3.67um 0.48um 5.93um 0.78um; paint ndiff
-box 4.735um 0.3um 4.865um 0.96um; paint poly
-box 5.625um 0.48um 7.16um 0.78um; paint ndiff
-box 6.69um 0.3um 6.82um 0.96um; paint poly
-box 2.51um 0.55um 2.67um 0.71um; paint ndc
-box 2.51um 0.5um 2.67um 0.76um; paint metal1
-box 3.74um 0.55um 3.9um 0.71um; paint ndc
-box 3.74um 0.5um 3.9um 0.76um; paint metal1
-box 5.7um 0.55um 5.86um 0.71um; paint ndc
-box 5.7um 0.5um 5.86um 0.76um; paint metal1
-box 6.93um 0.55um 7.09um 0.71um; paint ndc
-box 6.93um 0.5um 7.09um 0.76um; paint metal1
-box 1.42um 0.48um 2.23um 0.78um; paint ndiff
-box 1.76um 0.3um 1.89um 0.96um; paint poly
-box 1.49um 0.55um 1.65um 0.71um; paint ndc
-box 1.49um 0.5um 1.65um 0.76um; paint metal1
-box 2.0um 0.55um 2.16um 0.71um; paint ndc
-box 2.0um 0.5um 2.16um 0.76um; paint metal1
-box 1.42um 3.0um 2.485um 3.3um; paint pdiff
-box 1.76um 2.82um 1.89um 3.48um; paint poly
-box 2.185um 3.0um 3.25um 3.3um; paint pdiff
-box 2.78um 2.82um 2.91um 3.48um; paint poly
-box 1.49um 3.07um 1.65um 3.23um; paint pdc
-box 1.49um 3.02um 1.65um 3.28um; paint metal1
-box 2.255um 3.07um 2.415um 3.23um; paint pdc
-box 2.255um 3.02um 2.415um 3.28um; paint metal1
-box 3.02um 3.07um 3.18um 3.23um; paint pdc
-box 3.02um 3.02um 3.18um 3.28um; paint metal1
-box 2.78um 0.78um 2.91um 3.0um; paint poly
-box 1.76um 0.78um 1.89um 3.0um; paint poly
-box 1.825um 0.85um 2.845um 0.98um; paint poly
-box 3.02um 3.23um 3.18um 3.78um; paint metal1
-box 2.0um 0.0um 2.16um 0.55um; paint metal1
-box 2.51um 0.5um 2.67um 3.28um; paint metal1
-box 2.255um 3.02um 2.67um 3.28um; paint metal1
-box 1.49um 0.5um 1.65um 3.28um; paint metal1
-box 1.135um 1.33um 1.435um 1.63um; paint poly
-box 1.205um 1.4um 1.365um 1.56um; paint pc
-box 1.155um 1.4um 1.415um 1.56um; paint metal1
-box 1.285um 1.4um 1.57um 1.56um; paint metal1
-box 3.74um 0.48um 3.9um 1.08um; paint metal1
-box 3.235um 0.85um 3.535um 1.15um; paint poly
-box 3.305um 0.92um 3.465um 1.08um; paint pc
-box 3.255um 0.92um 3.515um 1.08um; paint metal1
-box 3.385um 0.92um 3.82um 1.08um; paint metal1
-box 4.465um 2.68um 4.625um 2.77um; paint metal1
-box 2.59um 2.68um 4.545um 2.84um; paint metal1
-box 7.37um 0.48um 8.18um 0.78um; paint ndiff
-box 7.71um 0.3um 7.84um 0.96um; paint poly
-box 7.44um 0.55um 7.6um 0.71um; paint ndc
-box 7.44um 0.5um 7.6um 0.76um; paint metal1
-box 7.95um 0.55um 8.11um 0.71um; paint ndc
-box 7.95um 0.5um 8.11um 0.76um; paint metal1
-box 6.35um 3.0um 7.415um 3.3um; paint pdiff
-box 6.69um 2.82um 6.82um 3.48um; paint poly
-box 7.115um 3.0um 8.18um 3.3um; paint pdiff
-box 7.71um 2.82um 7.84um 3.48um; paint poly
-box 6.42um 3.07um 6.58um 3.23um; paint pdc
-box 6.42um 3.02um 6.58um 3.28um; paint metal1
-box 7.185um 3.07um 7.345um 3.23um; paint pdc
-box 7.185um 3.02um 7.345um 3.28um; paint metal1
-box 7.95um 3.07um 8.11um 3.23um; paint pdc
-box 7.95um 3.02um 8.11um 3.28um; paint metal1
-box 6.69um 0.78um 6.82um 3.0um; paint poly
-box 7.71um 0.78um 7.84um 3.0um; paint poly
-box 6.755um 0.85um 7.775um 0.98um; paint poly
-box 6.42um 3.23um 6.58um 3.78um; paint metal1
-box 7.44um 0.0um 7.6um 0.55um; paint metal1
-box 6.93um 0.5um 7.09um 3.28um; paint metal1
-box 6.93um 3.02um 7.345um 3.28um; paint metal1
-box 7.95um 0.5um 8.11um 3.28um; paint metal1
-box 8.165um 1.33um 8.465um 1.63um; paint poly
-box 8.235um 1.4um 8.395um 1.56um; paint pc
-box 8.185um 1.4um 8.445um 1.56um; paint metal1
-box 8.03um 1.4um 8.315um 1.56um; paint metal1
-box 5.7um 0.48um 5.86um 1.08um; paint metal1
-box 6.065um 0.85um 6.365um 1.15um; paint poly
-box 6.135um 0.92um 6.295um 1.08um; paint pc
-box 6.085um 0.92um 6.345um 1.08um; paint metal1
-box 5.78um 0.92um 6.215um 1.08um; paint metal1
-box 4.975um 2.68um 5.135um 2.77um; paint metal1
-box 5.055um 2.68um 7.01um 2.84um; paint metal1
-box 6.46um 1.67um 6.76um 1.97um; paint poly
-box 6.53um 1.74um 6.69um 1.9um; paint pc
-box 6.48um 1.74um 6.74um 1.9um; paint metal1
-box 2.59um 1.74um 6.61um 1.9um; paint metal1
-box 2.84um 1.33um 3.14um 1.63um; paint poly
-box 2.91um 1.4um 3.07um 1.56um; paint pc
-box 2.86um 1.4um 3.12um 1.56um; paint metal1
-box 2.99um 1.4um 7.01um 1.56um; paint metal1
-box 3.375um 6.5um 4.185um 6.8um; paint ndiff
-box 3.715um 6.32um 3.845um 6.98um; paint poly
-box 3.445um 6.57um 3.605um 6.73um; paint ndc
-box 3.445um 6.52um 3.605um 6.78um; paint metal1
-box 3.955um 6.57um 4.115um 6.73um; paint ndc
-box 3.955um 6.52um 4.115um 6.78um; paint metal1
-box 4.395um 6.35um 5.135um 6.8um; paint ndiff
-box 4.735um 6.17um 4.865um 6.98um; paint poly
-box 4.905um 6.5um 5.715um 6.8um; paint ndiff
-box 5.245um 6.32um 5.375um 6.98um; paint poly
-box 5.415um 6.5um 6.365um 6.8um; paint ndiff
-box 5.755um 6.32um 5.885um 6.98um; paint poly
-box 6.065um 6.5um 7.015um 6.8um; paint ndiff
-box 6.545um 6.32um 6.675um 6.98um; paint poly
-box 4.465um 6.42um 4.625um 6.73um; paint ndc
-box 4.465um 6.37um 4.625um 6.78um; paint metal1
-box 4.975um 6.57um 5.135um 6.73um; paint ndc
-box 4.975um 6.52um 5.135um 6.78um; paint metal1
-box 5.485um 6.57um 5.645um 6.73um; paint ndc
-box 5.485um 6.52um 5.645um 6.78um; paint metal1
-box 6.135um 6.57um 6.295um 6.73um; paint ndc
-box 6.135um 6.52um 6.295um 6.78um; paint metal1
-box 6.785um 6.57um 6.945um 6.73um; paint ndc
-box 6.785um 6.52um 6.945um 6.78um; paint metal1
-box 4.465um 6.73um 4.625um 7.56um; paint metal1
-box 4.975um 6.73um 5.135um 7.12um; paint metal1
-box 6.785um 6.73um 6.945um 7.12um; paint metal1
-box 5.055um 6.96um 6.865um 7.12um; paint metal1
-box 3.955um 6.03um 4.115um 6.68um; paint metal1
-box 5.485um 6.03um 5.645um 6.68um; paint metal1
-box 4.035um 6.03um 5.565um 6.19um; paint metal1
-box 3.445um 6.2um 3.605um 6.68um; paint metal1
-box 3.235um 6.13um 3.535um 6.43um; paint poly
-box 3.305um 6.2um 3.465um 6.36um; paint pc
-box 3.255um 6.2um 3.515um 6.36um; paint metal1
-box 3.385um 6.2um 3.525um 6.36um; paint metal1
-box 6.065um 6.13um 6.365um 6.43um; paint poly
-box 6.135um 6.2um 6.295um 6.36um; paint pc
-box 6.085um 6.2um 6.345um 6.36um; paint metal1
-box 6.135um 6.28um 6.295um 6.68um; paint metal1
-box 3.32um 1.0um 3.45um 6.28um; paint poly
-box 6.15um 1.0um 6.28um 6.28um; paint poly
-box 4.735um 3.3um 4.865um 6.35um; paint poly
-box 3.715um 4.41um 3.845um 6.5um; paint poly
-box 3.63um 4.26um 3.93um 4.56um; paint poly
-box 3.7um 4.33um 3.86um 4.49um; paint pc
-box 3.7um 4.28um 3.86um 4.54um; paint metal1
-box 3.655um 4.18um 3.905um 4.54um; paint metal1
-box 4.735um 4.41um 4.865um 6.5um; paint poly
-box 4.65um 4.26um 4.95um 4.56um; paint poly
-box 4.72um 4.33um 4.88um 4.49um; paint pc
-box 4.72um 4.28um 4.88um 4.54um; paint metal1
-box 4.675um 4.18um 4.925um 4.54um; paint metal1
-box 5.245um 4.41um 5.375um 6.5um; paint poly
-box 5.16um 4.26um 5.46um 4.56um; paint poly
-box 5.23um 4.33um 5.39um 4.49um; paint pc
-box 5.23um 4.28um 5.39um 4.54um; paint metal1
-box 5.185um 4.18um 5.435um 4.54um; paint metal1
-box 5.755um 4.41um 5.885um 6.5um; paint poly
-box 5.67um 4.26um 5.97um 4.56um; paint poly
-box 5.74um 4.33um 5.9um 4.49um; paint pc
-box 5.74um 4.28um 5.9um 4.54um; paint metal1
-box 5.695um 4.18um 5.945um 4.54um; paint metal1
-box 6.545um 4.41um 6.675um 6.5um; paint poly
-box 6.46um 4.26um 6.76um 4.56um; paint poly
-box 6.53um 4.33um 6.69um 4.49um; paint pc
-box 6.53um 4.28um 6.69um 4.54um; paint metal1
-box 6.485um 4.18um 6.735um 4.54um; paint metal1
-box 0.88um 4.26um 1.69um 4.56um; paint pdiff
-box 1.22um 4.08um 1.35um 4.74um; paint poly
-box 0.95um 4.33um 1.11um 4.49um; paint pdc
-box 0.95um 4.28um 1.11um 4.54um; paint metal1
-box 1.46um 4.33um 1.62um 4.49um; paint pdc
-box 1.46um 4.28um 1.62um 4.54um; paint metal1
-box 1.22um 1.48um 1.35um 5.85um; paint poly
-box 0.815um 4.28um 1.11um 4.54um; paint metal1
-box 0.815um 4.28um 0.975um 5.78um; paint metal1
-box 1.54um 4.33um 1.91um 4.49um; paint metal1
-box 1.76um 4.26um 2.06um 4.56um; paint poly
-box 1.83um 4.33um 1.99um 4.49um; paint pc
-box 1.78um 4.33um 2.04um 4.49um; paint metal1
-box 1.54um 6.09um 1.91um 6.25um; paint metal1
-box 1.76um 6.02um 2.06um 6.32um; paint poly
-box 1.83um 6.09um 1.99um 6.25um; paint pc
-box 1.78um 6.09um 2.04um 6.25um; paint metal1
-box 1.46um 6.04um 1.62um 6.3um; paint metal1
-box 1.845um 4.41um 1.975um 6.17um; paint poly
-box 1.76um 5.14um 2.06um 5.44um; paint poly
-box 1.83um 5.21um 1.99um 5.37um; paint pc
-box 1.78um 5.21um 2.04um 5.37um; paint metal1
-box 7.91um 4.26um 8.72um 4.56um; paint pdiff
-box 8.25um 4.08um 8.38um 4.74um; paint poly
-box 7.98um 4.33um 8.14um 4.49um; paint pdc
-box 7.98um 4.28um 8.14um 4.54um; paint metal1
-box 8.49um 4.33um 8.65um 4.49um; paint pdc
-box 8.49um 4.28um 8.65um 4.54um; paint metal1
-box 8.25um 1.48um 8.38um 5.85um; paint poly
-box 8.49um 4.28um 8.785um 4.54um; paint metal1
-box 8.625um 4.28um 8.785um 5.78um; paint metal1
-box 7.69um 4.33um 8.06um 4.49um; paint metal1
-box 7.54um 4.26um 7.84um 4.56um; paint poly
-box 7.61um 4.33um 7.77um 4.49um; paint pc
-box 7.56um 4.33um 7.82um 4.49um; paint metal1
-box 7.69um 6.09um 8.06um 6.25um; paint metal1
-box 7.54um 6.02um 7.84um 6.32um; paint poly
-box 7.61um 6.09um 7.77um 6.25um; paint pc
-box 7.56um 6.09um 7.82um 6.25um; paint metal1
-box 7.98um 6.04um 8.14um 6.3um; paint metal1
-box 7.625um 4.41um 7.755um 6.17um; paint poly
-box 7.54um 5.14um 7.84um 5.44um; paint poly
-box 7.61um 5.21um 7.77um 5.37um; paint pc
-box 7.56um 5.21um 7.82um 5.37um; paint metal1
-box 8.165um 4.73um 8.465um 5.03um; paint poly
-box 8.235um 4.8um 8.395um 4.96um; paint pc
-box 8.185um 4.8um 8.445um 4.96um; paint metal1
-box 0.895um 4.8um 8.315um 4.96um; paint metal1
-box 1.135um 5.55um 1.435um 5.85um; paint poly
-box 1.205um 5.62um 1.365um 5.78um; paint pc
-box 1.155um 5.62um 1.415um 5.78um; paint metal1
-box 1.285um 5.62um 8.705um 5.78um; paint metal1
-box 1.91um 5.21um 7.69um 5.37um; paint metal1
-box 4.11um 5.14um 4.41um 5.44um; paint poly
-box 4.18um 5.21um 4.34um 5.37um; paint pc
-box 4.13um 5.21um 4.39um 5.37um; paint metal1
-box 4.735um 0.78um 4.865um 2.34um; paint poly
-box 4.195um 2.21um 5.405um 2.34um; paint poly
-box 5.275um 2.21um 5.405um 3.56um; paint poly
-box 4.195um 2.21um 4.325um 5.85um; paint poly
-box 0.0um -0.22um 9.6um 0.22um; paint metal1
-box 0.0um -0.15um 9.6um 0.15um; paint psd
-box 0.0um 7.34um 9.6um 7.78um; paint metal1
-box 0.0um 7.41um 9.6um 7.71um; paint psd
-box 0.0um 3.56um 9.6um 4.0um; paint metal1
-box 0.0um 3.63um 1.15um 3.93um; paint nsd
-box 1.42um 3.63um 3.25um 3.93um; paint nsd
-box 3.52um 3.63um 4.125um 3.93um; paint nsd
-box 4.935um 3.63um 6.08um 3.93um; paint nsd
-box 6.35um 3.63um 8.18um 3.93um; paint nsd
-box 8.45um 3.63um 9.6um 3.93um; paint nsd
+box 1.31um 3.0um 2.12um 3.3um; paint pdiff
+box 1.65um 2.82um 1.78um 3.48um; paint poly
+box 1.82um 3.0um 2.63um 3.3um; paint pdiff
+box 2.16um 2.82um 2.29um 3.48um; paint poly
+box 2.33um 3.0um 3.14um 3.3um; paint pdiff
+box 2.67um 2.82um 2.8um 3.48um; paint poly
+box 1.38um 3.07um 1.54um 3.23um; paint pdc
+box 1.38um 3.02um 1.54um 3.28um; paint metal1
+box 1.89um 3.07um 2.05um 3.23um; paint pdc
+box 1.89um 3.02um 2.05um 3.28um; paint metal1
+box 2.4um 3.07um 2.56um 3.23um; paint pdc
+box 2.4um 3.02um 2.56um 3.28um; paint metal1
+box 2.91um 3.07um 3.07um 3.23um; paint pdc
+box 2.91um 3.02um 3.07um 3.28um; paint metal1
+box 3.58um 3.0um 4.39um 3.3um; paint pdiff
+box 3.92um 2.82um 4.05um 3.48um; paint poly
+box 4.09um 3.0um 4.9um 3.3um; paint pdiff
+box 4.43um 2.82um 4.56um 3.48um; paint poly
+box 4.6um 3.0um 5.41um 3.3um; paint pdiff
+box 4.94um 2.82um 5.07um 3.48um; paint poly
+box 3.65um 3.07um 3.81um 3.23um; paint pdc
+box 3.65um 3.02um 3.81um 3.28um; paint metal1
+box 4.16um 3.07um 4.32um 3.23um; paint pdc
+box 4.16um 3.02um 4.32um 3.28um; paint metal1
+box 4.67um 3.07um 4.83um 3.23um; paint pdc
+box 4.67um 3.02um 4.83um 3.28um; paint metal1
+box 5.18um 3.07um 5.34um 3.23um; paint pdc
+box 5.18um 3.02um 5.34um 3.28um; paint metal1
+box 1.31um 0.48um 2.12um 0.78um; paint ndiff
+box 1.65um 0.3um 1.78um 0.96um; paint poly
+box 1.38um 0.55um 1.54um 0.71um; paint ndc
+box 1.38um 0.5um 1.54um 0.76um; paint metal1
+box 1.89um 0.55um 2.05um 0.71um; paint ndc
+box 1.89um 0.5um 2.05um 0.76um; paint metal1
+box 4.6um 0.48um 5.41um 0.78um; paint ndiff
+box 4.94um 0.3um 5.07um 0.96um; paint poly
+box 4.67um 0.55um 4.83um 0.71um; paint ndc
+box 4.67um 0.5um 4.83um 0.76um; paint metal1
+box 5.18um 0.55um 5.34um 0.71um; paint ndc
+box 5.18um 0.5um 5.34um 0.76um; paint metal1
+box 2.33um 0.48um 4.39um 0.78um; paint ndiff
+box 2.67um 0.3um 2.8um 0.96um; paint poly
+box 3.92um 0.3um 4.05um 0.96um; paint poly
+box 2.4um 0.55um 2.56um 0.71um; paint ndc
+box 2.4um 0.5um 2.56um 0.76um; paint metal1
+box 3.28um 0.55um 3.44um 0.71um; paint ndc
+box 3.28um 0.5um 3.44um 0.76um; paint metal1
+box 4.16um 0.55um 4.32um 0.71um; paint ndc
+box 4.16um 0.5um 4.32um 0.76um; paint metal1
+box 1.38um 3.23um 1.54um 3.78um; paint metal1
+box 5.18um 3.23um 5.34um 3.78um; paint metal1
+box 3.28um 0.0um 3.44um 0.55um; paint metal1
+box 3.21um 3.0um 3.51um 3.3um; paint poly
+box 3.28um 3.07um 3.44um 3.23um; paint pc
+box 3.23um 3.07um 3.49um 3.23um; paint metal1
+box 2.99um 3.07um 3.73um 3.23um; paint metal1
+box 2.4um 0.5um 2.56um 3.28um; paint metal1
+box 4.16um 0.5um 4.32um 3.28um; paint metal1
+box 1.89um 0.5um 2.05um 3.28um; paint metal1
+box 4.67um 0.5um 4.83um 3.28um; paint metal1
+box 1.65um 0.78um 1.78um 3.0um; paint poly
+box 1.65um 2.8um 2.29um 2.93um; paint poly
+box 2.16um 2.8um 2.29um 3.0um; paint poly
+box 1.65um 0.85um 2.8um 0.98um; paint poly
+box 2.67um 0.78um 2.8um 0.98um; paint poly
+box 4.94um 0.78um 5.07um 3.0um; paint poly
+box 4.43um 2.8um 5.07um 2.93um; paint poly
+box 4.43um 2.8um 4.56um 3.0um; paint poly
+box 3.92um 0.85um 5.07um 0.98um; paint poly
+box 3.92um 0.78um 4.05um 0.98um; paint poly
+box 2.67um 2.71um 2.8um 3.0um; paint poly
+box 2.67um 2.56um 2.97um 2.86um; paint poly
+box 2.74um 2.63um 2.9um 2.79um; paint pc
+box 2.74um 2.58um 2.9um 2.84um; paint metal1
+box 2.82um 2.63um 4.24um 2.79um; paint metal1
+box 3.92um 2.32um 4.05um 3.0um; paint poly
+box 3.75um 2.17um 4.05um 2.47um; paint poly
+box 3.82um 2.24um 3.98um 2.4um; paint pc
+box 3.82um 2.19um 3.98um 2.45um; paint metal1
+box 2.48um 2.24um 3.9um 2.4um; paint metal1
+box 4.43um 1.38um 4.73um 1.68um; paint poly
+box 4.5um 1.45um 4.66um 1.61um; paint pc
+box 4.5um 1.4um 4.66um 1.66um; paint metal1
+box 4.58um 1.4um 4.75um 1.66um; paint metal1
+box 1.65um 1.465um 4.58um 1.595um; paint poly
+box 1.99um 1.775um 2.29um 2.075um; paint poly
+box 2.06um 1.845um 2.22um 2.005um; paint pc
+box 2.06um 1.795um 2.22um 2.055um; paint metal1
+box 1.97um 1.795um 2.14um 2.055um; paint metal1
+box 2.14um 1.86um 5.07um 1.99um; paint poly
+box 1.38um 0.6um 1.54um 2.41um; paint metal1
+box 0.985um 2.13um 1.285um 2.43um; paint poly
+box 1.055um 2.2um 1.215um 2.36um; paint pc
+box 1.005um 2.2um 1.265um 2.36um; paint metal1
+box 1.135um 2.2um 1.46um 2.36um; paint metal1
+box 0.59um 2.61um 0.89um 2.91um; paint poly
+box 0.66um 2.68um 0.82um 2.84um; paint pc
+box 0.61um 2.68um 0.87um 2.84um; paint metal1
+box 0.74um 2.68um 1.97um 2.84um; paint metal1
+box 5.18um 0.6um 5.34um 2.41um; paint metal1
+box 5.435um 2.13um 5.735um 2.43um; paint poly
+box 5.505um 2.2um 5.665um 2.36um; paint pc
+box 5.455um 2.2um 5.715um 2.36um; paint metal1
+box 5.26um 2.2um 5.585um 2.36um; paint metal1
+box 5.83um 2.61um 6.13um 2.91um; paint poly
+box 5.9um 2.68um 6.06um 2.84um; paint pc
+box 5.85um 2.68um 6.11um 2.84um; paint metal1
+box 4.75um 2.68um 5.98um 2.84um; paint metal1
+box 2.145um 6.5um 5.595um 6.8um; paint ndiff
+box 2.485um 6.32um 2.615um 6.98um; paint poly
+box 3.295um 6.32um 3.425um 6.98um; paint poly
+box 4.105um 6.32um 4.235um 6.98um; paint poly
+box 4.615um 6.32um 4.745um 6.98um; paint poly
+box 5.125um 6.32um 5.255um 6.98um; paint poly
+box 2.215um 6.57um 2.375um 6.73um; paint ndc
+box 2.215um 6.52um 2.375um 6.78um; paint metal1
+box 2.875um 6.57um 3.035um 6.73um; paint ndc
+box 2.875um 6.52um 3.035um 6.78um; paint metal1
+box 3.685um 6.57um 3.845um 6.73um; paint ndc
+box 3.685um 6.52um 3.845um 6.78um; paint metal1
+box 4.345um 6.57um 4.505um 6.73um; paint ndc
+box 4.345um 6.52um 4.505um 6.78um; paint metal1
+box 4.855um 6.57um 5.015um 6.73um; paint ndc
+box 4.855um 6.52um 5.015um 6.78um; paint metal1
+box 5.365um 6.57um 5.525um 6.73um; paint ndc
+box 5.365um 6.52um 5.525um 6.78um; paint metal1
+box 5.805um 6.5um 6.615um 6.95um; paint ndiff
+box 6.145um 6.32um 6.275um 7.13um; paint poly
+box 5.875um 6.57um 6.035um 6.88um; paint ndc
+box 5.875um 6.52um 6.035um 6.93um; paint metal1
+box 6.385um 6.57um 6.545um 6.88um; paint ndc
+box 6.385um 6.52um 6.545um 6.93um; paint metal1
+box 6.385um 6.88um 6.545um 7.56um; paint metal1
+box 2.215um 6.73um 2.375um 7.12um; paint metal1
+box 4.345um 6.73um 4.505um 7.12um; paint metal1
+box 2.295um 6.96um 4.425um 7.12um; paint metal1
+box 4.855um 6.73um 5.015um 7.12um; paint metal1
+box 5.875um 6.73um 6.035um 7.12um; paint metal1
+box 4.935um 6.96um 5.955um 7.12um; paint metal1
+box 2.875um 6.18um 3.035um 6.68um; paint metal1
+box 0.985um 6.11um 1.285um 6.41um; paint poly
+box 1.055um 6.18um 1.215um 6.34um; paint pc
+box 1.005um 6.18um 1.265um 6.34um; paint metal1
+box 1.135um 6.18um 2.955um 6.34um; paint metal1
+box 1.07um 2.28um 1.2um 6.26um; paint poly
+box 3.685um 6.18um 3.845um 6.68um; paint metal1
+box 5.365um 6.18um 5.525um 6.68um; paint metal1
+box 5.435um 6.11um 5.735um 6.41um; paint poly
+box 5.505um 6.18um 5.665um 6.34um; paint pc
+box 5.455um 6.18um 5.715um 6.34um; paint metal1
+box 3.765um 6.18um 5.585um 6.34um; paint metal1
+box 5.52um 2.28um 5.65um 6.26um; paint poly
+box 2.87um 4.9um 3.85um 5.5um; paint pdiff
+box 2.94um 4.97um 3.1um 5.28um; paint pdc
+box 2.94um 4.92um 3.1um 5.33um; paint metal1
+box 3.62um 4.97um 3.78um 5.28um; paint pdc
+box 3.62um 4.92um 3.78um 5.33um; paint metal1
+box 0.59um 4.85um 0.89um 5.15um; paint poly
+box 0.66um 4.92um 0.82um 5.08um; paint pc
+box 0.61um 4.92um 0.87um 5.08um; paint metal1
+box 0.74um 4.92um 3.02um 5.08um; paint metal1
+box 0.76um 2.76um 0.89um 5.0um; paint poly
+box 5.83um 4.85um 6.13um 5.15um; paint poly
+box 5.9um 4.92um 6.06um 5.08um; paint pc
+box 5.85um 4.92um 6.11um 5.08um; paint metal1
+box 3.7um 4.92um 5.98um 5.08um; paint metal1
+box 5.83um 2.76um 5.96um 5.0um; paint poly
+box 3.295um 4.72um 3.425um 5.785um; paint poly
+box 3.02um 5.57um 3.7um 5.87um; paint poly
+box 6.145um 5.72um 6.275um 6.5um; paint poly
+box 6.06um 5.57um 6.36um 5.87um; paint poly
+box 6.13um 5.64um 6.29um 5.8um; paint pc
+box 6.13um 5.59um 6.29um 5.85um; paint metal1
+box 2.87um 5.57um 3.17um 5.87um; paint poly
+box 2.94um 5.64um 3.1um 5.8um; paint pc
+box 2.94um 5.59um 3.1um 5.85um; paint metal1
+box 0.51um 5.64um 3.02um 5.8um; paint metal1
+box 3.55um 5.57um 3.85um 5.87um; paint poly
+box 3.62um 5.64um 3.78um 5.8um; paint pc
+box 3.62um 5.59um 3.78um 5.85um; paint metal1
+box 3.7um 5.64um 6.21um 5.8um; paint metal1
+box 3.21um 4.11um 3.51um 4.41um; paint poly
+box 3.28um 4.18um 3.44um 4.34um; paint pc
+box 3.23um 4.18um 3.49um 4.34um; paint metal1
+box 3.28um 4.26um 3.44um 6.28um; paint metal1
+box 3.21um 6.13um 3.51um 6.43um; paint poly
+box 3.28um 6.2um 3.44um 6.36um; paint pc
+box 3.28um 6.15um 3.44um 6.41um; paint metal1
+box 3.295um 3.15um 3.425um 4.26um; paint poly
+box 2.485um 4.61um 2.615um 6.5um; paint poly
+box 2.4um 4.46um 2.7um 4.76um; paint poly
+box 2.47um 4.53um 2.63um 4.69um; paint pc
+box 2.47um 4.48um 2.63um 4.74um; paint metal1
+box 2.465um 4.18um 2.635um 4.74um; paint metal1
+box 4.105um 4.61um 4.235um 6.5um; paint poly
+box 4.02um 4.46um 4.32um 4.76um; paint poly
+box 4.09um 4.53um 4.25um 4.69um; paint pc
+box 4.09um 4.48um 4.25um 4.74um; paint metal1
+box 4.085um 4.18um 4.255um 4.74um; paint metal1
+box 4.615um 4.61um 4.745um 6.5um; paint poly
+box 4.53um 4.46um 4.83um 4.76um; paint poly
+box 4.6um 4.53um 4.76um 4.69um; paint pc
+box 4.6um 4.48um 4.76um 4.74um; paint metal1
+box 4.595um 4.18um 4.765um 4.74um; paint metal1
+box 5.125um 4.61um 5.255um 6.5um; paint poly
+box 5.04um 4.46um 5.34um 4.76um; paint poly
+box 5.11um 4.53um 5.27um 4.69um; paint pc
+box 5.11um 4.48um 5.27um 4.74um; paint metal1
+box 5.105um 4.18um 5.275um 4.74um; paint metal1
+box 0.0um -0.22um 6.72um 0.22um; paint metal1
+box 0.0um -0.15um 6.72um 0.15um; paint psd
+box 0.0um 7.34um 6.72um 7.78um; paint metal1
+box 0.0um 7.41um 6.72um 7.71um; paint psd
+box 0.0um 3.56um 6.72um 4.0um; paint metal1
+box 0.0um 3.63um 0.69um 3.93um; paint nsd
+box 1.27um 3.63um 3.225um 3.93um; paint nsd
+box 3.495um 3.63um 5.45um 3.93um; paint nsd
+box 6.03um 3.63um 6.72um 3.93um; paint nsd
 box 0.16um -0.08um 0.32um 0.08um; paint psc
 box 0.64um -0.08um 0.8um 0.08um; paint psc
 box 1.12um -0.08um 1.28um 0.08um; paint psc
@@ -263,12 +244,6 @@ box 4.96um -0.08um 5.12um 0.08um; paint psc
 box 5.44um -0.08um 5.6um 0.08um; paint psc
 box 5.92um -0.08um 6.08um 0.08um; paint psc
 box 6.4um -0.08um 6.56um 0.08um; paint psc
-box 6.88um -0.08um 7.04um 0.08um; paint psc
-box 7.36um -0.08um 7.52um 0.08um; paint psc
-box 7.84um -0.08um 8.0um 0.08um; paint psc
-box 8.32um -0.08um 8.48um 0.08um; paint psc
-box 8.8um -0.08um 8.96um 0.08um; paint psc
-box 9.28um -0.08um 9.44um 0.08um; paint psc
 box 0.16um 7.48um 0.32um 7.64um; paint psc
 box 0.64um 7.48um 0.8um 7.64um; paint psc
 box 1.12um 7.48um 1.28um 7.64um; paint psc
@@ -283,74 +258,65 @@ box 4.96um 7.48um 5.12um 7.64um; paint psc
 box 5.44um 7.48um 5.6um 7.64um; paint psc
 box 5.92um 7.48um 6.08um 7.64um; paint psc
 box 6.4um 7.48um 6.56um 7.64um; paint psc
-box 6.88um 7.48um 7.04um 7.64um; paint psc
-box 7.36um 7.48um 7.52um 7.64um; paint psc
-box 7.84um 7.48um 8.0um 7.64um; paint psc
-box 8.32um 7.48um 8.48um 7.64um; paint psc
-box 8.8um 7.48um 8.96um 7.64um; paint psc
-box 9.28um 7.48um 9.44um 7.64um; paint psc
 box 0.16um 3.7um 0.32um 3.86um; paint nsc
-box 0.64um 3.7um 0.8um 3.86um; paint nsc
 box 1.6um 3.7um 1.76um 3.86um; paint nsc
 box 2.08um 3.7um 2.24um 3.86um; paint nsc
 box 2.56um 3.7um 2.72um 3.86um; paint nsc
-box 5.44um 3.7um 5.6um 3.86um; paint nsc
-box 6.88um 3.7um 7.04um 3.86um; paint nsc
-box 7.36um 3.7um 7.52um 3.86um; paint nsc
-box 7.84um 3.7um 8.0um 3.86um; paint nsc
-box 8.8um 3.7um 8.96um 3.86um; paint nsc
-box 9.28um 3.7um 9.44um 3.86um; paint nsc
-box -0.24um 1.75um 9.84um 5.81um; paint nwell
+box 4.0um 3.7um 4.16um 3.86um; paint nsc
+box 4.48um 3.7um 4.64um 3.86um; paint nsc
+box 4.96um 3.7um 5.12um 3.86um; paint nsc
+box 6.4um 3.7um 6.56um 3.86um; paint nsc
+box -0.24um 1.75um 6.96um 5.81um; paint nwell
 
 # Pins
-box 1.49um 0.5um 1.65um 3.28um
+box 2.4um 0.5um 2.56um 3.28um
 label Y_N c metal1
 port make 1
 port use signal
 port class output
-box 7.95um 0.5um 8.11um 3.28um
+box 4.16um 0.5um 4.32um 3.28um
 label Y c metal1
 port make 2
 port use signal
 port class output
-box 3.655um 4.18um 3.905um 4.54um
-label A c metal1
+box 3.62um 5.64um 6.29um 5.8um
+label CLK c metal1
 port make 3
 port use signal
 port class input
-box 4.675um 4.18um 4.925um 4.54um
-label CLK c metal1
+box 2.465um 4.18um 2.635um 4.74um
+label A c metal1
 port make 4
 port use signal
 port class input
-box 5.185um 4.18um 5.435um 4.54um
-label B c metal1
+box 4.085um 4.18um 4.255um 4.74um
+label A_N c metal1
 port make 5
 port use signal
 port class input
-box 5.695um 4.18um 5.945um 4.54um
-label A_N c metal1
+box 4.595um 4.18um 4.765um 4.74um
+label B c metal1
 port make 6
 port use signal
 port class input
-box 6.485um 4.18um 6.735um 4.54um
+box 5.105um 4.18um 5.275um 4.74um
 label B_N c metal1
 port make 7
 port use signal
 port class input
-box 0.0um -0.22um 9.6um 0.22um
+box 0.0um -0.22um 6.72um 0.22um
 label VSS c metal1
 port make 8
 port use ground
 port class inout
 port shape abutment
-box 0.0um 7.34um 9.6um 7.78um
+box 0.0um 7.34um 6.72um 7.78um
 label VSS c metal1
 port make 8
 port use ground
 port class inout
 port shape abutment
-box 0.0um 3.56um 9.6um 4.0um
+box 0.0um 3.56um 6.72um 4.0um
 label VDD c metal1
 port make 9
 port use power
@@ -358,20 +324,24 @@ port class inout
 port shape abutment
 
 # Internal nets
-box 6.53um 1.74um 6.69um 1.9um
-label SENSE_Y c metal1
-box 2.91um 1.4um 3.07um 1.56um
-label SENSE_YN c metal1
-box 5.055um 6.96um 6.865um 7.12um
-label Z c metal1
-box 4.035um 6.03um 5.565um 6.19um
-label W c metal1
-box 3.385um 6.2um 3.525um 6.36um
-label TAIL_Y c metal1
-box 6.135um 6.2um 6.295um 6.36um
-label TAIL_YN c metal1
-box 1.91um 5.21um 7.69um 5.37um
+box 2.99um 3.07um 3.73um 3.23um
 label FEEDBACK c metal1
+box 1.89um 0.5um 2.05um 3.28um
+label SENSE_Y c metal1
+box 4.67um 0.5um 4.83um 3.28um
+label SENSE_YN c metal1
+box 1.38um 2.2um 1.54um 2.36um
+label TAIL_Y c metal1
+box 5.18um 2.2um 5.34um 2.36um
+label TAIL_YN c metal1
+box 2.295um 6.96um 4.425um 7.12um
+label W c metal1
+box 4.935um 6.96um 5.955um 7.12um
+label Z c metal1
+box 2.875um 6.18um 3.035um 6.34um
+label TAIL_Y c metal1
+box 3.685um 6.18um 3.845um 6.34um
+label TAIL_YN c metal1
 
 # pSD band instances
 box 0um 0um 0um 0um
@@ -383,7 +353,7 @@ identify pband_top
 select clear
 
 # Abstract
-box 0um 0um 9.6um 7.56um
+box 0um 0um 6.72um 7.56um
 property FIXED_BBOX [box values]
 property LEFclass CORE
 property LEFsite DoubleHeightSite

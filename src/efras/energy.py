@@ -232,8 +232,10 @@ def figures_of(figures, source="energy bench"):
         })
         printed.update({f"{gate}_cycle{cycle}_fj": value * 1e15
                         for cycle, value in enumerate(cycles.energies, start=1)})
-    printed["crsabl_over_sabl"] = ratio(found["CRSABL_AND2"].total, found["SABL_AND2"].total, "energy ratio")
-    printed["peak_crsabl_over_sabl"] = ratio(found["CRSABL_AND2"].peak, found["SABL_AND2"].peak, "peak ratio")
+    printed["crsabl_and2_over_sabl_and2"] = ratio(found["CRSABL_AND2"].total, found["SABL_AND2"].total,
+                                                  "energy ratio")
+    printed["peak_crsabl_and2_over_sabl_and2"] = ratio(found["CRSABL_AND2"].peak, found["SABL_AND2"].peak,
+                                                       "peak ratio")
     return printed
 
 
@@ -272,8 +274,6 @@ def main(argv=None):
                                      description="Write the energy bench, or print its figures from a run.")
     parser.add_argument("action", choices=("deck", "post", "plot"))
     parser.add_argument("--run-log", help="ngspice output to read (default: $SIGNOFF_DIR/run.log)")
-    parser.add_argument("--figure", choices=("energy", "energy_ratio", "peak_current"), default="energy",
-                        help="which bench's figures to print")
     parser.add_argument("--out", help="SVG file for plot")
     parser.add_argument("--title", default="Energy per cycle", help="title of the plot")
     args = parser.parse_args(argv)
@@ -291,14 +291,8 @@ def main(argv=None):
         plot(printed, args.out, args.title, f"python -m efras.energy plot --run-log {path}")
         print(f"energy: wrote {args.out}")
         return 0
-    if args.figure == "peak_current":
-        print(f"crsabl_over_sabl = {printed['peak_crsabl_over_sabl']:.6g}")
-    elif args.figure == "energy_ratio":
-        print(f"crsabl_over_sabl = {printed['crsabl_over_sabl']:.6g}")
-    else:
-        for name, value in printed.items():
-            if name not in ("crsabl_over_sabl", "peak_crsabl_over_sabl"):
-                print(f"{name} = {value:.6g}")
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

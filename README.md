@@ -6,13 +6,15 @@ Every cell is double height (7.56 um, two CoreSite rows of sg13g2_stdcell) with 
 
 ## Cells
 
-| Cell | Function | Supplies | State |
-|---|---|---|---|
-| ISOLO_X1 | X = A & !ISO, no DC current from a floating A while ISO is high | VDD, VSS | layout, schematic, LEF, Liberty, Verilog |
-| LSDN_X1 | X = A, 3.3 V input, 1.2 V output | VDD, VSS | layout, schematic, LEF, Liberty, Verilog |
-| LSUP_X1 | X = A, 1.2 V input, 3.3 V output | VDD, VDDH, VSS | layout, schematic, LEF, Liberty, Verilog |
-| SABL_AND2 | Y = CLK & A & B, Y_N = CLK & (B_N \| A_N & B), dual-rail domino | VDD, VSS | layout, schematic, LEF, Liberty, Verilog |
-| CRSABL_AND2 | as SABL_AND2, with charge recycling | VDD, VSS | layout, schematic, LEF, Liberty, Verilog |
+| Cell | Function | Supplies | Width | State |
+|---|---|---|---|---|
+| ISOLO_X1 | X = A & !ISO, no DC current from a floating A while ISO is high | VDD, VSS | 5 sites | layout, schematic, LEF, Liberty, Verilog |
+| LSDN_X1 | X = A, 3.3 V input, 1.2 V output | VDD, VSS | 6 sites | layout, schematic, LEF, Liberty, Verilog |
+| LSUP_X1 | X = A, 1.2 V input, 3.3 V output | VDD, VDDH, VSS | 20 sites | layout, schematic, LEF, Liberty, Verilog |
+| SABL_AND2 | Y = CLK & A & B, Y_N = CLK & (B_N \| A_N & B), dual-rail domino | VDD, VSS | 12 sites | layout, schematic, LEF, Liberty, Verilog |
+| CRSABL_AND2 | as SABL_AND2, with charge recycling | VDD, VSS | 14 sites | layout, schematic, LEF, Liberty, Verilog |
+
+A site is 0.48 um, and every cell is 7.56 um high. The widths are those of the committed LEF files.
 
 The other cells of the design (LSUP_X4, the XOR2 gates, CRSABL_AND2_EN, TAP and fill) are not built yet. Each stands in `signoff/pending` with its reason.
 

@@ -19,9 +19,20 @@ Cascade the gate in domino fashion only. A p-type stage would leave the next gat
 
 ## Feedback network
 
-M1, the NMOS between the two tails, is open at the start of evaluation and closes once one output has risen. Two PMOS drive its gate (FEEDBACK): MP6 passes Y while Y_N is low, and MP7 passes Y_N while Y is low. FEEDBACK therefore follows whichever output rose and falls back to about one PMOS threshold in precharge. The network has no node whose charge depends on which output rose, and its layout runs FEEDBACK between the Y and Y_N tracks, so it couples to both alike. The first network, a NOR2 of Y and Y_N followed by an inverter, had a series node that discharged only when Y rose and was replaced for that reason. The specification results compare the two and two other symmetric forms.
+M1, the NMOS between the two tails, is open at the start of evaluation and closes once one output has risen. Two PMOS drive its gate (FEEDBACK): MP6 passes Y while Y_N is low, and MP7 passes Y_N while Y is low. FEEDBACK therefore follows whichever output rose and falls back to about one PMOS threshold in precharge. The network has no node whose charge depends on which output rose. The first network, a NOR2 of Y and Y_N followed by an inverter, had a series node that discharged only when Y rose and was replaced for that reason. The specification results compare the two and two other symmetric forms.
 
 The clocked foot (MN7) is 0.45 um wide, against 0.30 um for every other NMOS, so that the extracted gate keeps its delay ratio to SABL_AND2 within the specification's limits.
+
+## Layout
+
+The cell is 14 sites wide (6.72 um), two sites more than SABL_AND2, and each rail is drawn as the mirror image of the other wherever the pull-down network allows.
+
+| Row | Content |
+|---|---|
+| Lower (outputs) | One PMOS chain VDD, MP2, SENSE_Y, MP5, Y_N, MP7, FEEDBACK and its mirror image FEEDBACK, MP6, Y, MP4, SENSE_YN, MP3, VDD, split at FEEDBACK for the poly contact of the feedback riser. The restorer NMOS share one VSS contact under the outputs, and the sense NMOS sit under the sense nodes. |
+| Upper (network) | The pull-down network on one strip, W, A, TAIL_Y, M1, TAIL_YN, A_N, W, B, Z, B_N, TAIL_YN, with M1 on the centre line, and the foot at the right end. MP0 sits above M1. |
+
+The outputs and the sense nodes run straight from their NMOS to their PMOS, and Y and Y_N are the pins. Each sense node reaches the gates on the other side on a poly jumper under both outputs, and MP6 and MP7 take their gates from the other output on two Metal1 tracks under the chain. FEEDBACK rises on poly at the centre line and comes down on Metal1 between MP0's contacts onto M1's gate. The tails and the sense nodes rise on poly outside the chain and reach M1 and MP0 on Metal1 tracks of equal length. CLK runs from MP0's gate to the foot on a Metal1 track, and a second CLK track that ends at nothing mirrors it on the left, so both rails couple to the clock alike. The specification results (After extraction) give the wiring of each net and of each matched pair.
 
 ## Output restorer
 
