@@ -116,7 +116,7 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - high
      - With domino drivers the extracted CRSABL_AND2 saved 40% of SABL_AND2's clock energy but only 2% of its internal energy, so the energy ratio was 0.908 at tt and 0.924 at ss_hot. Its FEEDBACK, Y and Y_N nets switch every cycle and carried 3.94, 2.82 and 2.85 fF of wiring across a 20-site cell, against 0.35 fF on each SABL_AND2 output, and its sense nodes differed by 0.20 fF.
      - Both rails are mirror images, the two sense nodes, the two outputs and the feedback network's two inputs match within 0.05 fF after extraction, nets that switch every cycle are short, and a CRSABL cell is no wider than its SABL twin plus two sites.
-     - CRSABL_AND2 is drawn again in 14 sites with MP6 and MP7 between the restorers (cell note, Layout). ``python -m efras.study --extracted`` on the sign-off run of 2026-12-20 judges the wiring targets: FEEDBACK 1.205 fF, Y 1.155 fF and Y_N 1.114 fF meet their ceilings, the SENSE (0.028 fF) and Y (0.041 fF) pairs meet, and the TAIL pair (0.196 fF) and the B / B_N pin capacitance (0.126 fF) miss and stand in pending. In the same run the energy_ratio row gives 0.848 at tt and 0.859 at ss_hot, and the ss_hot miss stands in pending with its cause, the clock track.
+     - CRSABL_AND2 is drawn again in 14 sites with MP6 and MP7 between the restorers (cell note, Layout). ``python -m efras.study --extracted`` on the sign-off run of 2026-12-20 judges the wiring targets: FEEDBACK 1.149 fF, Y 1.116 fF and Y_N 1.134 fF meet their ceilings, the SENSE (0.015 fF) and Y (0.018 fF) pairs meet, and the TAIL pair (0.196 fF) and the B / B_N pin capacitance (0.126 fF) miss and stand in pending. In the same run the energy_ratio row gives 0.848 at tt and 0.859 at ss_hot, and the ss_hot miss stands in pending with its cause, the clock track.
    * - R27
      - medium
      - The energy, energy_ratio and peak_current benches each ran the energy deck, so every point ran it three times. The CI budget also held a figure measured with five cells.

@@ -364,30 +364,30 @@ It refuses a run whose 16 cycles do not add up to the whole run within 1%, or wh
      - CRSABL_AND2 NED
      - CRSABL_AND2 NSD
    * - tt, -40 C
-     - 0.0301
-     - 0.0088
-     - 0.0251
-     - 0.0084
+     - 0.0290
+     - 0.0085
+     - 0.0238
+     - 0.0079
    * - tt, 27 C
-     - 0.0308
+     - 0.0307
      - 0.0089
-     - 0.0233
-     - 0.0080
+     - 0.0218
+     - 0.0075
    * - tt, 125 C
-     - 0.0299
-     - 0.0087
-     - 0.0202
-     - 0.0067
+     - 0.0297
+     - 0.0086
+     - 0.0187
+     - 0.0061
    * - ss_hot, -40 C
      - 0.0310
-     - 0.0091
-     - 0.0275
-     - 0.0091
+     - 0.0092
+     - 0.0257
+     - 0.0086
    * - ss_hot, 125 C
-     - 0.0306
-     - 0.0089
-     - 0.0238
-     - 0.0080
+     - 0.0307
+     - 0.0090
+     - 0.0220
+     - 0.0074
    * - Limit
      - 0.02
      - 0.005
@@ -405,33 +405,33 @@ It refuses a run whose 16 cycles do not add up to the whole run within 1%, or wh
      - Paper, SABL / CRSABL (0.18 um, 1.8 V)
    * - Mean energy from VDD per cycle
      - 32.71 fJ
-     - 29.15 fJ
+     - 29.14 fJ
      - 26.00 fJ
      - 23.45 fJ
      - 
    * - E_int
      - 18.31 fJ
-     - 14.75 fJ
+     - 14.74 fJ
      - 14.34 fJ
      - 11.79 fJ
      - 28.7 / 21.9 fJ (inverter, Table I)
    * - E_clk
-     - 4.34 fJ
+     - 4.33 fJ
      - 4.14 fJ
      - 3.52 fJ
      - 3.33 fJ
      - 5.0 / 2.9 fJ (inverter, Table I)
    * - E_data
-     - 3.34 fJ
+     - 3.33 fJ
      - 3.15 fJ
      - 2.65 fJ
      - 2.50 fJ
      - 0.7 / 0.9 fJ (inverter, Table I)
    * - E_tot
-     - 25.98 fJ
-     - 22.04 fJ
+     - 25.97 fJ
+     - 22.03 fJ
      - 20.51 fJ
-     - 17.62 fJ
+     - 17.61 fJ
      - 42.7 / 33.1 fJ (AND2, Table II)
    * - Energy ratio, CRSABL over SABL (limit 0.85)
      - 0.848
@@ -440,28 +440,28 @@ It refuses a run whose 16 cycles do not add up to the whole run within 1%, or wh
      - 
      - 0.78 (AND2, Table II)
    * - Peak VDD current
-     - 95.6 uA
-     - 42.9 uA
-     - 51.3 uA
-     - 23.5 uA
+     - 95.5 uA
+     - 42.8 uA
+     - 51.0 uA
+     - 23.4 uA
      - 8.9 / 3.3 mA (S9 box, Table III)
    * - Peak ratio, CRSABL over SABL (limit 0.60)
-     - 0.449
+     - 0.447
      - 
      - 0.458
      - 
      - 0.37 (S9 box, Table III)
    * - CLK to output delay, slowest input (delay_ratio bench)
      - 449 ps
-     - 528 ps
+     - 529 ps
      - 748 ps
-     - 895 ps
+     - 897 ps
      - 312 / 452 ps (AND2, Table II)
    * - NED, NSD
-     - 0.0308, 0.0089
-     - 0.0233, 0.0080
-     - 0.0306, 0.0089
-     - 0.0238, 0.0080
+     - 0.0307, 0.0089
+     - 0.0218, 0.0075
+     - 0.0307, 0.0090
+     - 0.0220, 0.0074
      - 0.005 / 0.013 and 5e-7 / 11e-7 (S9 box, Table III)
 
 The paper's figures are context only. They are for a 0.18 um process at 1.8 V, for other cells or a whole S-box, and with the paper's own sizing.
@@ -470,9 +470,9 @@ The paper's figures are context only. They are for a 0.18 um process at 1.8 V, f
 
    Energy per cycle from each gate's VDD at tt and 27 C, from the run above, drawn by ``python -m efras.energy plot --run-log build/signoff/efras/spec/energy/tt/run.log --out doc/energy_tt.svg``. The y axis starts near the least cycle, so the spread shows.
 
-The 14-site layout of CRSABL_AND2 (section After extraction) brings its E_int 16% below SABL_AND2's at tt, where the 20-site layout before it saved only 2%, and its delay ratio from 1.41 to 1.17. Its E_clk is only 5% below SABL_AND2's, against 40% before, because CLK now runs on a Metal1 track from MP0 to the foot, and a mirrored CLK track keeps the clock's coupling to the tail and sense tracks alike on both rails. The energy ratio therefore meets its limit at tt (0.848) and misses at ss_hot (0.859). The peak current rows pass.
+The 14-site layout of CRSABL_AND2 (section After extraction) brings its E_int 19% below SABL_AND2's at tt, where the 20-site layout before it saved only 2%, and its delay ratio from 1.41 to 1.18. Its E_clk is only 4% below SABL_AND2's, against 40% before, because CLK now runs on a Metal1 track from MP0 to the foot, and a mirrored CLK track keeps the clock's coupling to the tail and sense tracks alike on both rails. The energy ratio therefore meets its limit at tt (0.848) and misses at ss_hot (0.859). The peak current rows pass.
 
-Both gates miss NED and NSD at every point. Their cycle energies depend on the previous cycle's operands more than on the present ones. At tt and 27 C a CRSABL_AND2 cycle costs 0.52 fJ less after 11 and 0.27 fJ less after 01 than after 00, while the present operands move it by 0.12 fJ at most, and SABL_AND2 shows the same pattern (0.71 fJ after 11). This memory effect, not the matched wiring of the two rails, sets the spread (R22), and the SABL_AND2 masking issue studies it. With the 20-site layout CRSABL_AND2 met NED and NSD at four of the five points (NED 0.0166 at tt and 27 C, on a mean 3.2 fJ higher), in the sign-off run at f243e41. Each miss stands in ``signoff/pending`` with its values.
+SABL_AND2 misses NED and NSD at every point, and CRSABL_AND2 meets NED only at tt and 125 C (0.0187) and misses NSD everywhere. Their cycle energies depend on the previous cycle's operands more than on the present ones. At tt and 27 C a CRSABL_AND2 cycle costs 0.46 fJ less after 11 and 0.27 fJ less after 01 than after 00, while the present operands move it by 0.13 fJ at most, and SABL_AND2 shows the same pattern (0.71 fJ after 11). This memory effect, not the matched wiring of the two rails, sets the spread (R22), and the SABL_AND2 masking issue studies it. With the 20-site layout CRSABL_AND2 met NED and NSD at four of the five points (NED 0.0166 at tt and 27 C, on a mean 3.2 fJ higher), in the sign-off run at f243e41. Keeping the Y track of the feedback cross-coupling one metal space further from FEEDBACK's contacts took its NED at tt and 27 C from 0.0233 to 0.0218 in this layout, so the pairs still count, but the memory effect dominates. Each miss stands in ``signoff/pending`` with its values.
 
 Characterisation
 ----------------
@@ -547,16 +547,16 @@ Characterisation
      - 336 pW
    * - CRSABL_AND2, CLK to Y
      - tt
-     - 399 / 485 ps
-     - 257 / 465 ps
-     - 7.97 / 6.68 fJ
+     - 399 / 486 ps
+     - 259 / 465 ps
+     - 7.94 / 6.74 fJ
      - CLK 2.96 fF, data 0.84 to 1.01 fF
      - 76 pW
    * - CRSABL_AND2, CLK to Y
      - ss_hot
-     - 669 / 990 ps
-     - 394 / 1028 ps
-     - 6.34 / 4.87 fJ
+     - 669 / 992 ps
+     - 397 / 1029 ps
+     - 6.32 / 4.92 fJ
      - CLK 2.88 fF, data 0.82 to 1.00 fF
      - 417 pW
 
@@ -564,7 +564,7 @@ Characterisation
 
 Three properties of the cells show in the tables and matter when you use them:
 
-- CRSABL_AND2's outputs are slow. Its fall transition, at CLK falling, is 465 ps at tt and 1028 ps at ss_hot with 4 fF, because the outputs discharge through the weak two-transistor restorer. That is beyond the 400 ps top of the slew index, so a gate that CRSABL_AND2 drives sees an input slew outside its tables. Keep CRSABL_AND2's loads to a few femtofarads and its clock slow, as the test die does at 20 MHz.
+- CRSABL_AND2's outputs are slow. Its fall transition, at CLK falling, is 465 ps at tt and 1029 ps at ss_hot with 4 fF, because the outputs discharge through the weak two-transistor restorer. That is beyond the 400 ps top of the slew index, so a gate that CRSABL_AND2 drives sees an input slew outside its tables. Keep CRSABL_AND2's loads to a few femtofarads and its clock slow, as the test die does at 20 MHz.
 - At the 400 ps ramp with 1 fF, LSDN_X1's X crosses half swing within about 1 ps of A, because on a slow ramp the input stage trips close to half of VDDH and the output stage adds almost nothing. The first layout gave -0.09 ps there at tt (X crossed while A was at 1.646 V), and the layout after the stacking fix gives 1.3 ps, so a delay near zero is normal for this point.
 - LSUP_X1 draws from VDDH for about 4 ns after each edge at ss_hot, well after X has settled, while its latch finishes flipping. The characteriser gives its edges 5 ns so that this energy is counted.
 
@@ -672,16 +672,16 @@ After extraction
      - 0.0656
      - 0.0160
      - 0.0161
-     - 0.0203 (miss)
-     - 0.0202 (miss)
+     - 0.0188
+     - 0.0186
    * - CRSABL_AND2 NSD
      - 0.005
      - 0.0223
      - 0.0228
      - 0.00476
      - 0.0050001 (miss)
-     - 0.0064 (miss)
-     - 0.0065 (miss)
+     - 0.0058 (miss)
+     - 0.0058 (miss)
    * - Gate energy, CRSABL_AND2 over SABL_AND2
      - 0.85
      - 1.570 (17.77 fJ against 27.89 fJ)
@@ -696,20 +696,20 @@ After extraction
      - 0.575
      - 0.434
      - 0.363
-     - 0.502
-     - 0.466
+     - 0.498
+     - 0.463
    * - Delay ratio
      - 1.45 / 1.50
      - 1.372
      - 1.430
      - 1.408
      - 1.460
-     - 1.174
-     - 1.197
+     - 1.176
+     - 1.199
 
 On the 20-site layout the pass pair held on the extracted gate for function, NED, peak current and delay, and it brought NSD from 0.022 to the limit, but not the gate energy below SABL_AND2's. Extraction added 8.5 fJ to CRSABL_AND2's gate energy at tt (9.47 fJ to 17.93 fJ) against 3.9 fJ for SABL_AND2 (13.86 fJ to 17.77 fJ), because the two PMOS sat on the output risers at the two ends of the network row, so FEEDBACK (3.9 fF of wiring) and Y and Y_N (2.8 fF each) crossed the cell (R21).
 
-The 14-site layout puts MP6 and MP7 in the middle of the output row, between the restorers, with M1 straight above FEEDBACK's riser (cell note, Layout). It brings the gate energy to 0.821 of SABL_AND2's at tt and 0.836 at ss_hot with the study's ideal sources, and the delay ratio to 1.17 and 1.20. At the other five corners the ratio is 0.72 to 0.86, above 0.85 at sf (0.862) and ss_150 (0.856), and the delay ratio at ss_cold is 1.60, against the 1.95 that the first study run set there. NED and NSD are higher than on the 20-site layout (0.0203 and 0.0064 at tt, and 0.0195 to 0.0237 and 0.0062 to 0.0074 over the seven corners). The cycles that follow an evaluation of 11 cost about 0.45 fJ less than the others, while the present operands move a cycle by 0.2 fJ at most. Probes on copies of the extracted netlist at tt, run with the same command, left NED at 0.0203 to 0.0204 with 0.2 fF more on TAIL_Y, 0.3 fF more on W or 0.3 fF more on Z, and raised it to 0.0243 with 0.127 fF more between FEEDBACK and Y_N, so the spread comes from the previous cycle's operands and not from the pair differences below. The probes are edits of copies and not a committed command. The energy masking rows measure the same with the specification's bench.
+The 14-site layout puts MP6 and MP7 in the middle of the output row, between the restorers, with M1 straight above FEEDBACK's riser (cell note, Layout). It brings the gate energy to 0.821 of SABL_AND2's at tt and 0.836 at ss_hot with the study's ideal sources, and the delay ratio to 1.18 and 1.20. At the other five corners the ratio is 0.72 to 0.86, above 0.85 at sf (0.861) and ss_150 (0.856), and the delay ratio at ss_cold is 1.61, against the 1.95 that the first study run set there. NED meets its limit at every corner but ss_cold (0.0218) and NSD misses at every corner (0.0056 to 0.0068), both higher than on the 20-site layout. The cycles that follow an evaluation of 11 cost about 0.4 fJ less than the others, while the present operands move a cycle by 0.2 fJ at most. Probes on copies of the extracted netlist of the layout before the last change (Y track one metal space nearer FEEDBACK, NED 0.0203 at tt), run with the same command, left NED at 0.0203 to 0.0204 with 0.2 fF more on TAIL_Y, 0.3 fF more on W or 0.3 fF more on Z, because both tails and W and Z swing in every cycle, and raised it to 0.0243 with 0.127 fF more between FEEDBACK and Y_N, so the spread comes from the previous cycle's operands and, to a lesser part, from FEEDBACK's coupling to the two outputs. The probes are edits of copies and not a committed command. The energy masking rows measure the same with the specification's bench.
 
 The clocked foot of CRSABL_AND2 was widened from 0.30 um to 0.45 um after the first extraction of the pass pair. With the foot at 0.30 um the extracted delay ratio was 1.444 at tt and 1.502 at ss_hot, against 1.45 and 1.50. Runs of the delay deck on that extracted netlist with one device group at a time scaled by 1.5 gave 1.454 at ss_hot for the foot, 1.429 for the four network NMOS and 1.346 for the latch PMOS. The foot costs no measurable energy (the schematic's 23.85 fJ becomes 23.87 fJ) and is one device, so it was chosen. The table above is for the 0.45 um foot. Those scaled runs were made on an edited copy of the netlist and are not a committed command.
 
@@ -724,8 +724,8 @@ The clocked foot of CRSABL_AND2 was widened from 0.30 um to 0.45 um after the fi
    * - SENSE_Y / SENSE_YN
      - 2.567 / 2.766 fF
      - -0.199 fF
-     - 2.781 / 2.808 fF
-     - -0.028 fF
+     - 2.792 / 2.807 fF
+     - -0.015 fF
    * - TAIL_Y / TAIL_YN
      - 1.088 / 1.156 fF
      - -0.068 fF
@@ -734,15 +734,15 @@ The clocked foot of CRSABL_AND2 was widened from 0.30 um to 0.45 um after the fi
    * - Y / Y_N
      - 2.817 / 2.853 fF
      - -0.036 fF
-     - 1.155 / 1.114 fF
-     - +0.041 fF
+     - 1.116 / 1.134 fF
+     - -0.018 fF
    * - FEEDBACK to Y / FEEDBACK to Y_N
      - 1.112 / 1.107 fF
      - +0.006 fF
-     - 0.161 / 0.034 fF
-     - +0.128 fF
+     - 0.103 / 0.033 fF
+     - +0.070 fF
 
-The wiring is the sum of every extracted capacitor on the net. On the 14-site layout TAIL_YN carries 0.2 fF more than TAIL_Y. It couples to Z (0.16 fF) and to B_N (0.13 fF), which TAIL_Y does not, at its second contact, at the end of the network strip above the Z track and beside B_N's gate. The Y track that feeds MP7's gate runs under FEEDBACK's contact row, so FEEDBACK couples to Y more than to Y_N.
+The wiring is the sum of every extracted capacitor on the net. On the 14-site layout TAIL_YN carries 0.2 fF more than TAIL_Y. It couples to Z (0.16 fF) at its second contact, which lies above the Z track at the end of the network strip, and to B_N (0.13 fF), which TAIL_Y does not. The Y track that feeds MP7's gate runs under FEEDBACK's contact row, so FEEDBACK couples to Y more than to Y_N, and it keeps one metal space more than the rules ask from that row for this reason.
 
 The study also judges the layout targets of the CRSABL_AND2 floorplan. Each line of its report gives the value, the target and whether the value meets or misses it.
 
@@ -767,7 +767,7 @@ The study also judges the layout targets of the CRSABL_AND2 floorplan. Each line
 
 The pin capacitance is the ``capacitance`` attribute of each pin group of CRSABL_AND2, in the library's ``capacitive_load_unit``. By default the study reads the tt and ss_hot files under ``lib/``, and you can point it at other files with ``--liberty FILE``, given once per file. A missed target is reported and leaves the exit status at 0. A netlist without one of the nets, or a Liberty file that is missing or lacks the cell, a pin or a readable capacitance, stops the study with exit status 1 before any simulation starts.
 
-On the 14-site layout, in ``python -m efras.study --extracted`` on the netlists of the sign-off run on 2026-12-20, FEEDBACK (1.205 fF), Y (1.155 fF) and Y_N (1.114 fF) meet their ceilings, the SENSE and Y pairs meet their match and the TAIL pair misses it by 0.196 fF. In the committed Liberty, A and A_N are 0.026 fF apart at both corners and meet, and B and B_N are 0.126 fF apart at tt and 0.124 fF at ss_hot and miss. B_N couples 0.13 fF to TAIL_YN beside the second TAIL_YN contact, where B has no counterpart. The two misses stand in ``signoff/pending``. On the 20-site layout FEEDBACK and both outputs were over their ceilings and the SENSE and TAIL pairs missed.
+On the 14-site layout, in ``python -m efras.study --extracted`` on the netlists of the sign-off run on 2026-12-20, FEEDBACK (1.149 fF), Y (1.116 fF) and Y_N (1.134 fF) meet their ceilings, the SENSE and Y pairs meet their match and the TAIL pair misses it by 0.196 fF. In the committed Liberty, A and A_N are 0.026 fF apart at both corners and meet, and B and B_N are 0.126 fF apart at tt and 0.124 fF at ss_hot and miss. B_N couples 0.13 fF to TAIL_YN and B 0.01 fF. About half of it runs along the TAIL_YN riser beside B_N's gate column: an extraction with the tail risers 0.2 um further out halved it, but it lengthened every tail and sense track, so that layout was not kept. The two misses stand in ``signoff/pending``. On the 20-site layout FEEDBACK and both outputs were over their ceilings and the SENSE and TAIL pairs missed.
 
 Sizing
 ~~~~~~

@@ -45,11 +45,13 @@ class Columns:
         if (self.sense - diffusion_end) - (self.output + diffusion_end) < r("Act.b") - 1e-6:
             raise ValueError(f"{cell.name}: restorer and sense NMOS are closer than Act.b")
 
-        # Bottom row: contacts of the feedback PMOS gates, clear of the output columns
+        # Bottom row: contacts of the feedback PMOS gates, clear of the output columns. The upper track keeps two
+        # metal spaces from the chain's contacts, because FEEDBACK's contact row lies over it alone and every
+        # femtofarad it couples to Y and not to Y_N shows in the cycle energy.
         self.cross_x = self.output - (cut + p.metal_space)
         contact_metal_low = rows.p_high - FEEDBACK_P + p.enclosure - p.metal_end
         self.cross_high = cell.snap_down(min(rows.p_high - FEEDBACK_P - p.poly_to_diffusion - pad,
-                                             contact_metal_low - p.metal_space - cut / 2 - p.metal_end))
+                                             contact_metal_low - 2 * p.metal_space - cut / 2 - p.metal_end))
         self.cross_low = cell.snap_down(self.cross_high - (cut / 2 + p.metal_end + p.metal_space + cut / 2))
 
         # Bottom row: poly jumpers that carry each sense node under both outputs to the other side's gates
