@@ -705,7 +705,7 @@ def test_committed_pin_capacitances_agree_with_liberty_parser(path):
     ("study_liberty_no_a_n.lib", "0 pins A_N"),
     ("study_liberty_garbled.lib", "0.00O93"),
     ("missing.lib", "missing"),
-    ("garbled_gds.bin", "needs .:. or"),
+    ("garbled_gds.bin", "cannot be read"),
 ])
 def test_unusable_liberty_file_fails(cases, case, message):
     with pytest.raises(StudyError, match=message):
@@ -720,14 +720,14 @@ def test_unusable_liberty_file_fails(cases, case, message):
     ("capacitance : 1.06e-3;", "capacitance : 0;", "not positive"),
     ("capacitance : 1.06e-3;", "capacitance : nan;", "not a number"),
     ("capacitance : 1.06e-3;", 'capacitance : "1.06e-3";', "not a number"),
-    ("capacitance : 1.06e-3;", "capacitance : 1.06e-3 pf;", "one value"),
+    ("capacitance : 1.06e-3;", "capacitance : 1.06e-3 pf;", "cannot be read"),
     ("capacitance : 1.06e-3;", "capacitance : 1.06e-3;\n      capacitance : 1.06e-3;", "2 capacitance"),
     ("capacitance : 1.06e-3;", "rise_capacitance : 1.06e-3;", "0 capacitance"),
     ("cell (APART_A_ABOVE)", "cell (OTHER)", "0 cells APART_A_ABOVE"),
     ("cell (CLOSE_A_ABOVE)", "cell (APART_A_ABOVE)", "2 cells APART_A_ABOVE"),
-    ("      capacitance : 1.00e-3;\n    }\n    pin (B)", "      capacitance : 1.00e-3;\n    pin (B)", "not closed"),
-    ("/* Matched", "/ * Matched", "cannot read"),
-    ('index_1 ("0.01, 0.4");', 'index_1 ("0.01, 0.4);', "cannot read"),
+    ("      capacitance : 1.00e-3;\n    }\n    pin (B)", "      capacitance : 1.00e-3;\n    pin (B)", "cannot be read"),
+    ("/* Matched", "/ * Matched", "cannot be read"),
+    ('index_1 ("0.01, 0.4");', 'index_1 ("0.01, 0.4);', "cannot be read"),
 ])
 def test_garbled_liberty_fails(cases, old, new, message):
     text = (cases / "study_liberty_pins.lib").read_text()

@@ -9,7 +9,7 @@ import statistics
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from decimal import ROUND_CEILING, ROUND_HALF_UP, Decimal
 from pathlib import Path
 
@@ -604,156 +604,61 @@ def pair_table(found, pairs=MATCHED_PAIRS, most=PAIR_MATCH_FF):
 
 # Pin capacitance of a Liberty file
 
-LIBERTY_TOKEN = re.compile(r'(?P<space>\s+|/\*.*?\*/|\\[ \t]*\r?\n)|(?P<string>"[^"\n]*")|(?P<mark>[(){}:;,])'
-                           r'|(?P<word>[^\s(){}:;,"/\\]+)', re.S)
-LIBERTY_NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
 
 
-@dataclass
-class LibertyGroup:
-    kind: str
-    names: tuple
-    line: int
-    attributes: dict = field(default_factory=dict)
-    groups: list = field(default_factory=list)
-
-    def children(self, kind, name=None):
-        return [group for group in self.groups if group.kind == kind and (name is None or name in group.names)]
+def _names(group):
+    return [str(argument).strip('"') for argument in group.args]
 
 
-def liberty_tokens(text, source):
-    """(kind, text, line) of every token, without blanks, comments and line continuations."""
-    tokens = []
-    line = 1
-    position = 0
-    while position < len(text):
-        match = LIBERTY_TOKEN.match(text, position)
-        if not match:
-            raise StudyError(f"{source} line {line}: cannot read '{text[position:position + 20].splitlines()[0]}'")
-        if match.lastgroup != "space":
-            tokens.append((match.lastgroup, match.group(), line))
-        line += match.group().count("\n")
-        position = match.end()
-    return tokens
+def _attribute_values(group, name):
+    return [attribute.value for attribute in group.attributes if attribute.name == name]
 
 
-def _token(tokens, index, source):
-    if index >= len(tokens):
-        raise StudyError(f"{source} ends in the middle of a statement")
-    return tokens[index]
-
-
-def _liberty_arguments(tokens, index, source):
-    """Values between parentheses, quotes removed, and the index after the closing one."""
-    if _token(tokens, index, source)[1] == ")":
-        return (), index + 1
-    values = []
-    while True:
-        kind, text, line = _token(tokens, index, source)
-        if kind not in ("word", "string"):
-            raise StudyError(f"{source} line {line}: expected a value, found '{text}'")
-        values.append(text.strip('"'))
-        _, text, line = _token(tokens, index + 1, source)
-        index += 2
-        if text == ")":
-            return tuple(values), index
-        if text != ",":
-            raise StudyError(f"{source} line {line}: expected ',' or ')', found '{text}'")
-
-
-def _liberty_body(tokens, index, group, source):
-    """Statements of a group up to its closing brace, and the index after it."""
-    while True:
-        if index == len(tokens):
-            if group.kind:
-                raise StudyError(f"{source}: {group.kind} ({', '.join(group.names)}) from line {group.line} "
-                                 "is not closed")
-            return index
-        kind, text, line = tokens[index]
-        if text == "}":
-            if not group.kind:
-                raise StudyError(f"{source} line {line}: '}}' closes no group")
-            return index + 1
-        if kind != "word":
-            raise StudyError(f"{source} line {line}: expected a name, found '{text}'")
-
-        # Read a simple attribute, a complex attribute or a group
-        following = _token(tokens, index + 1, source)[1]
-        if following == ":":
-            value_kind, value, _ = _token(tokens, index + 2, source)
-            end = _token(tokens, index + 3, source)
-            if value_kind not in ("word", "string") or end[1] != ";":
-                raise StudyError(f"{source} line {line}: attribute {text} needs one value and a ';'")
-            group.attributes.setdefault(text, []).append((value, line))
-            index += 4
-        elif following == "(":
-            values, index = _liberty_arguments(tokens, index + 2, source)
-            after = _token(tokens, index, source)[1]
-            if after == "{":
-                child = LibertyGroup(text, values, line)
-                index = _liberty_body(tokens, index + 1, child, source)
-                group.groups.append(child)
-            elif after == ";":
-                group.attributes.setdefault(text, []).append((values, line))
-                index += 1
-            else:
-                raise StudyError(f"{source} line {line}: {text} (...) needs '{{' or ';' after it, found '{after}'")
-        else:
-            raise StudyError(f"{source} line {line}: {text} needs ':' or '(' after it, found '{following}'")
-
-
-def liberty_library(text, source="Liberty"):
-    """The one library group of a Liberty text."""
-    top = LibertyGroup("", (), 0)
-    _liberty_body(liberty_tokens(text, source), 0, top, source)
-    if top.attributes or len(top.groups) != 1 or top.groups[0].kind != "library" or len(top.groups[0].names) != 1:
-        raise StudyError(f"{source} holds no single library group")
-    return top.groups[0]
-
-
-def liberty_number(value, source, line, name):
-    if not (isinstance(value, str) and LIBERTY_NUMBER.fullmatch(value)):
-        raise StudyError(f"{source} line {line}: {name} '{value}' is not a number")
+def _positive_number(value, what, source):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise StudyError(f"{source}: {what} '{value}' is not a number")
+    if not value > 0:
+        raise StudyError(f"{source}: {what} {value} is not positive")
     return float(value)
 
 
 def capacitance_unit(library, source="Liberty"):
     """Farads of one unit of the library's capacitive_load_unit."""
-    found = library.attributes.get("capacitive_load_unit", [])
+    found = _attribute_values(library, "capacitive_load_unit")
     if len(found) != 1:
         raise StudyError(f"{source} has {len(found)} capacitive_load_unit attributes, one needed")
-    values, line = found[0]
-    if not (isinstance(values, tuple) and len(values) == 2 and values[1].lower() in CAPACITANCE_UNITS):
-        raise StudyError(f"{source} line {line}: capacitive_load_unit {values} is not a number and ff or pf")
-    scale = liberty_number(values[0], source, line, "capacitive_load_unit")
-    if not scale > 0:
-        raise StudyError(f"{source} line {line}: capacitive_load_unit {scale} is not positive")
-    return scale * CAPACITANCE_UNITS[values[1].lower()]
+    values = found[0]
+    if not (isinstance(values, list) and len(values) == 2 and str(values[1]).lower() in CAPACITANCE_UNITS):
+        raise StudyError(f"{source}: capacitive_load_unit {values} is not a number and ff or pf")
+    return _positive_number(values[0], "capacitive_load_unit", source) * CAPACITANCE_UNITS[str(values[1]).lower()]
 
 
 def pin_capacitances(text, cell=LIBERTY_CELL, pins=tuple(itertools.chain(*MATCHED_PINS)), source="Liberty"):
     """Library name, and the capacitance attribute of each of the cell's pins in F."""
-    library = liberty_library(text, source)
+    from liberty.parser import parse_liberty
+
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise StudyError(f"{source} cannot be read: {str(error).splitlines()[0] if str(error) else error}") from None
+    if library.group_name != "library" or len(library.args) != 1:
+        raise StudyError(f"{source} holds no single library group")
     unit = capacitance_unit(library, source)
-    cells = library.children("cell", cell)
+    cells = [group for group in library.get_groups("cell") if cell in _names(group)]
     if len(cells) != 1:
         raise StudyError(f"{source} has {len(cells)} cells {cell}, one needed")
 
     found = {}
     for pin in pins:
-        groups = cells[0].children("pin", pin)
+        groups = [group for group in cells[0].get_groups("pin") if pin in _names(group)]
         if len(groups) != 1:
             raise StudyError(f"{source}: {cell} has {len(groups)} pins {pin}, one needed")
-        values = groups[0].attributes.get("capacitance", [])
+        values = _attribute_values(groups[0], "capacitance")
         if len(values) != 1:
             raise StudyError(f"{source}: pin {pin} of {cell} has {len(values)} capacitance attributes, one needed")
-        written, line = values[0]
-        value = liberty_number(written, source, line, f"capacitance of pin {pin}")
-        if not value > 0:
-            raise StudyError(f"{source} line {line}: capacitance {value} of pin {pin} is not positive")
-        found[pin] = value * unit
-    return library.names[0], found
+        found[pin] = _positive_number(values[0], f"capacitance of pin {pin}", source) * unit
+    return _names(library)[0], found
 
 
 def read_pin_capacitances(path, cell=LIBERTY_CELL, pins=tuple(itertools.chain(*MATCHED_PINS))):

@@ -82,7 +82,7 @@ make        # build every cell through Magic and run the whole sign-off
 make test   # what CI runs: the above (with the routed block), the stack test, the LSUP_X1 comparison bench, pytest, then the open items
 ```
 
-The first run makes a Python environment in `build/venv` with the packages the project imports (klayout from PyPI, and pytest and liberty-parser for the tests). `make views` rewrites the committed Tcl and LEF after you change a generator, and `make extract` writes the extracted netlists to `build/extracted/`. `make lib` characterises every built cell into `build/lib/` and `build/verilog/` (about 2 minutes on 8 cores, one single-threaded ngspice process per core), and `make models` copies the result over the committed Liberty and Verilog after you change a cell or the characteriser. `signoff run` holds the committed files equal to the ones CI builds, the Liberty figures within 1%. `benches/energy.sp` is written by `python -m efras.energy deck`, and `python -m efras.energy plot` draws the 16 cycle energies of a sign-off run's energy bench for the specification results; the plot needs matplotlib (`pip install -e '.[plot]'`), which CI does not install.
+The first run makes a Python environment in `build/venv` with the packages the project imports (klayout and liberty-parser from PyPI, and pytest for the tests). `make views` rewrites the committed Tcl and LEF after you change a generator, and `make extract` writes the extracted netlists to `build/extracted/`. `make lib` characterises every built cell into `build/lib/` and `build/verilog/` (about 2 minutes on 8 cores, one single-threaded ngspice process per core), and `make models` copies the result over the committed Liberty and Verilog after you change a cell or the characteriser. `signoff run` holds the committed files equal to the ones CI builds, the Liberty figures within 1%. `benches/energy.sp` is written by `python -m efras.energy deck`, and `python -m efras.energy plot` draws the 16 cycle energies of a sign-off run's energy bench for the specification results; the plot needs matplotlib (`pip install -e '.[plot]'`), which CI does not install.
 
 `make stacks` is the library's stack test. signoff's abutment check places cells side by side and stacks them R0 over R0 only, so it never sees two cells meeting across the shared VSS rail in MX or flipped in x, which is how a placed block stacks them. The stack test builds one GDS (`build/stacks/stacks.gds`) with every ordered pair of built cells, lower and upper each in R0 and MX, the upper slid 0, 1 and 3 sites either way, and each such stack again with the upper cell flipped in x, 1,000 stacks for five cells. It adds every cell alone in the same four placements and runs the kit's DRC once, with every rule table and sg13g2_maximal, flat. It leaves out the density deck, because density judges a whole chip and belongs to the routed block and the die. Each marker is mapped back to its stack, and the test fails on any marker that neither cell shows alone in the same place and on any marker that lies in no stack or in two. A cell joins the test when its folder appears under `cells/`.
 
