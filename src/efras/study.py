@@ -528,6 +528,7 @@ WIRING_CEILINGS_FF = {"FEEDBACK": 1.5, "Y": 1.2, "Y_N": 1.2}
 MATCHED_PAIRS = (("SENSE_Y", "SENSE_YN"), ("TAIL_Y", "TAIL_YN"), ("Y", "Y_N"))
 PAIR_MATCH_FF = 0.05
 MATCHED_PINS = (("A", "A_N"), ("B", "B_N"))
+PIN_NAMES = tuple(itertools.chain(*MATCHED_PINS))
 PIN_MATCH_FF = 0.05
 LIBERTY_CELL = "CRSABL_AND2"
 LIBERTY_FILES = ("lib/efras_tt_1p20V_27C.lib", "lib/efras_ss_hot_1p08V_125C.lib")
@@ -634,7 +635,7 @@ def capacitance_unit(library, source="Liberty"):
     return _positive_number(values[0], "capacitive_load_unit", source) * CAPACITANCE_UNITS[str(values[1]).lower()]
 
 
-def pin_capacitances(text, cell=LIBERTY_CELL, pins=tuple(itertools.chain(*MATCHED_PINS)), source="Liberty"):
+def pin_capacitances(text, cell=LIBERTY_CELL, pins=PIN_NAMES, source="Liberty"):
     """Library name, and the capacitance attribute of each of the cell's pins in F."""
     from liberty.parser import parse_liberty
 
@@ -661,7 +662,7 @@ def pin_capacitances(text, cell=LIBERTY_CELL, pins=tuple(itertools.chain(*MATCHE
     return _names(library)[0], found
 
 
-def read_pin_capacitances(path, cell=LIBERTY_CELL, pins=tuple(itertools.chain(*MATCHED_PINS))):
+def read_pin_capacitances(path, cell=LIBERTY_CELL, pins=PIN_NAMES):
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"Liberty file missing: {path}")

@@ -41,7 +41,7 @@ class Columns:
         self.sense = self.output + pitch
         self.sense_gate = self.sense + pitch / 2
         self.supply = self.sense + pitch
-        self.chain_edge = self.supply + diffusion_end
+        chain_edge = self.supply + diffusion_end
         if (self.sense - diffusion_end) - (self.output + diffusion_end) < r("Act.b") - 1e-6:
             raise ValueError(f"{cell.name}: restorer and sense NMOS are closer than Act.b")
 
@@ -65,12 +65,12 @@ class Columns:
 
         # Top row: MP0 and M1 on the centre line, FEEDBACK between their contacts
         self.equalise = cut / 2 + p.metal_space + cut / 2
-        equalise_edge = self.equalise + diffusion_end
+        self.equalise_edge = self.equalise + diffusion_end
         self.clock_x = self.equalise
 
         # Top row: A and A_N just clear of MP0 and the clock contact, so the tail contacts clear FEEDBACK
         self.a = cell.snap_up(max(2 * self.equalise + length,
-                                  equalise_edge + p.poly_to_diffusion + max(length / 2, pad),
+                                  self.equalise_edge + p.poly_to_diffusion + max(length / 2, pad),
                                   self.clock_x + pad + p.poly_space + length / 2))
         # Keep the tail contact, halfway between the A and M1 gates, on the grid
         if abs(cell.snap((self.a - length) / 2) - (self.a - length) / 2) > 1e-9:
@@ -85,7 +85,7 @@ class Columns:
             raise ValueError(f"{cell.name}: the foot needs {2 * foot_edge:.3f} um")
 
         # Risers: tails beside the chain and clear of B_N's gate, sense nodes one poly space further out
-        self.tail = cell.snap_up(max(self.chain_edge + p.poly_to_diffusion + length / 2,
+        self.tail = cell.snap_up(max(chain_edge + p.poly_to_diffusion + length / 2,
                                      self.b_n + length / 2 + p.poly_space + pad))
         self.node = self.tail + length + p.poly_space
         self.node_pad = self.tail + length / 2 + p.poly_space + pad
@@ -237,8 +237,7 @@ def network_row(cell, p, c, bottom):
     # Draw MP0 on the centre line, its contacts as far out as FEEDBACK needs between them
     equalise_low = rows.p_low
     equalise_high = equalise_low + EQUALISE_P
-    edge = c.equalise + cut / 2 + enclosure
-    p.box(half, DIFFUSION["p"], -edge, equalise_low, edge, equalise_high)
+    p.box(half, DIFFUSION["p"], -c.equalise_edge, equalise_low, c.equalise_edge, equalise_high)
 
     # Contact only its upper half, so the contact metal clears the clock contact below
     equalise_y = equalise_high - enclosure + p.metal_end - cut / 2
