@@ -635,8 +635,8 @@ def capacitance_unit(library, source="Liberty"):
     return _positive_number(values[0], "capacitive_load_unit", source) * CAPACITANCE_UNITS[str(values[1]).lower()]
 
 
-def pin_capacitances(text, cell=LIBERTY_CELL, pins=PIN_NAMES, source="Liberty"):
-    """Library name, and the capacitance attribute of each of the cell's pins in F."""
+def pin_capacitances(text, cell=LIBERTY_CELL, pins=PIN_NAMES, source="Liberty", attribute="capacitance"):
+    """Library name, and one capacitance attribute (capacitance, max_capacitance) of each of the cell's pins in F."""
     from liberty.parser import parse_liberty
 
     try:
@@ -655,14 +655,14 @@ def pin_capacitances(text, cell=LIBERTY_CELL, pins=PIN_NAMES, source="Liberty"):
         groups = [group for group in cells[0].get_groups("pin") if pin in _names(group)]
         if len(groups) != 1:
             raise StudyError(f"{source}: {cell} has {len(groups)} pins {pin}, one needed")
-        values = _attribute_values(groups[0], "capacitance")
+        values = _attribute_values(groups[0], attribute)
         if len(values) != 1:
-            raise StudyError(f"{source}: pin {pin} of {cell} has {len(values)} capacitance attributes, one needed")
-        found[pin] = _positive_number(values[0], f"capacitance of pin {pin}", source) * unit
+            raise StudyError(f"{source}: pin {pin} of {cell} has {len(values)} {attribute} attributes, one needed")
+        found[pin] = _positive_number(values[0], f"{attribute} of pin {pin}", source) * unit
     return _names(library)[0], found
 
 
-def read_pin_capacitances(path, cell=LIBERTY_CELL, pins=PIN_NAMES):
+def read_pin_capacitances(path, cell=LIBERTY_CELL, pins=PIN_NAMES, attribute="capacitance"):
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"Liberty file missing: {path}")
@@ -670,7 +670,7 @@ def read_pin_capacitances(path, cell=LIBERTY_CELL, pins=PIN_NAMES):
         text = path.read_text()
     except UnicodeDecodeError:
         raise StudyError(f"{path} is not a text file") from None
-    return pin_capacitances(text, cell, pins, str(path))
+    return pin_capacitances(text, cell, pins, str(path), attribute)
 
 
 def pin_table(libraries, pairs=MATCHED_PINS, most=PIN_MATCH_FF):
