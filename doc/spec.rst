@@ -564,9 +564,64 @@ Characterisation
 
 Three properties of the cells show in the tables and matter when you use them:
 
-- CRSABL_AND2's outputs are slow. Its fall transition, at CLK falling, is 465 ps at tt and 1029 ps at ss_hot with 4 fF, because the outputs discharge through the weak two-transistor restorer. That is beyond the 400 ps top of the slew index, so a gate that CRSABL_AND2 drives sees an input slew outside its tables. Keep CRSABL_AND2's loads to a few femtofarads and its clock slow, as the test die does at 20 MHz.
+- CRSABL_AND2's outputs are slow. Its fall transition, at CLK falling, is 465 ps at tt and 1029 ps at ss_hot with 4 fF, because the outputs discharge through the weak two-transistor restorer. That is beyond the 400 ps top of the slew index, so a gate that CRSABL_AND2 drives sees an input slew outside its tables. CRSABL_AND2's outputs take at most 5 fF each (Largest output load of the AND2 gates, below), and its clock at most 20 MHz.
 - At the 400 ps ramp with 1 fF, LSDN_X1's X crosses half swing within about 1 ps of A, because on a slow ramp the input stage trips close to half of VDDH and the output stage adds almost nothing. The first layout gave -0.09 ps there at tt (X crossed while A was at 1.646 V), and the layout after the stacking fix gives 1.3 ps, so a delay near zero is normal for this point.
 - LSUP_X1 draws from VDDH for about 4 ns after each edge at ss_hot, well after X has settled, while its latch finishes flipping. The characteriser gives its edges 5 ns so that this energy is counted.
+
+Largest output load of the AND2 gates
+-------------------------------------
+
+CRSABL_AND2 discharges each output in precharge only through its restorer NMOS, whose gate is the sense node of its own side. The sense nodes settle to about VDD - |Vtp| (Equalisation, below), about 0.64 V at ss_cold and little above the NMOS threshold there, so a heavy load is still high when the next evaluation starts, and the next gate then sees both rails of an input pair high. SABL_AND2's static inverters discharge 40 fF well within the precharge at every corner.
+
+The precharge bench (``benches/precharge.sp``, written by ``python -m efras.precharge deck`` from the max_capacitance of the committed Liberty files) drives both gates with that load on each output, CLK from sg13g2_inv_1 and every input from sg13g2_buf_1, at 20 MHz, with each operand set 10 ns into the precharge and dropped 1 ns after CLK falls, over 13 cycles that take each kind of output sequence. A gate passes when, in every cycle, both outputs are below 10% of VDD as CLK rises, and as CLK falls the output that its operands select is above 90% of VDD and the other below 10%. The rows ``SABL_AND2_max_load_precharge`` and ``CRSABL_AND2_max_load_precharge`` run it at -40 C and 125 C at both CI corners, so ss_hot at -40 C is ss, 1.08 V and -40 C.
+
+The table gives CRSABL_AND2's highest output as CLK rises, on the extracted cells, for loads from 10 to 40 fF. It comes from the bench's deck generator run at each load on the seven corners of the corner table with the study's corner models, on 2026-12-20, by a script that is not committed. At every load and every other corner CRSABL_AND2 passed with its outputs below 0.1 mV as CLK rose, and SABL_AND2 passed everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load on each output
+     - CRSABL_AND2 at ss_cold
+     - Cycles that fail (of 13)
+   * - 10 fF
+     - 0.2 mV
+     - 0
+   * - 15 fF
+     - 2.1 mV
+     - 0
+   * - 20 fF
+     - 52.0 mV
+     - 0
+   * - 25 fF
+     - 145.5 mV
+     - 11
+   * - 40 fF
+     - 354.7 mV
+     - 12
+
+Without mismatch 20 fF would pass, but the restorer NMOS work near their threshold at ss_cold, so their drive follows the devices' mismatch steeply. ``signoff sim signoff/efras.toml precharge --corner ss_hot --at temp=-40 --samples 16``, with the kit's mismatch models and fixed seeds, run on 2026-12-20 on working copies of the deck with CRSABL_AND2's load set to 15, 8 and 5 fF, gives the highest output as CLK rises over the nominal run and the 16 samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CRSABL_AND2's load
+     - Samples that fail
+     - Highest output as CLK rises
+     - Second highest
+   * - 15 fF
+     - 3 of 16
+     - 335.8 mV
+     - 194.2 mV
+   * - 8 fF
+     - 0 of 16
+     - 102.9 mV
+     - 4.8 mV
+   * - 5 fF
+     - 0 of 16
+     - 2.9 mV
+     - 0.27 mV
+
+The characteriser therefore gives CRSABL_AND2's Y and Y_N a max_capacitance of 5 fF, and the other cells keep the grid's 40 fF; their tables still run to 40 fF. ``signoff sim signoff/efras.toml precharge`` at both CI corners at -40 C and 125 C, on the committed deck, passes both gates at every point on 2026-12-20: CRSABL_AND2's highest output as CLK rises is 0.12 mV at ss_hot and -40 C and at most 0.03 mV elsewhere, and SABL_AND2's at most 0.003 mV with 40 fF. The rows run without mismatch, so they would not see a load between 8 and 20 fF; the mismatch runs above are the evidence for 5 fF.
 
 Schematic study of SABL_AND2 and CRSABL_AND2
 ---------------------------------------------

@@ -50,6 +50,8 @@ POINTS = [
     ("crosscheck_charge_share.sp", GATES, "SABL_AND2_case_ok", "SABL_AND2_charge_share", COLD),
     ("crosscheck_charge_share.sp", GATES, "CRSABL_AND2_case_ok", "CRSABL_AND2_charge_share", COLD),
     ("crosscheck_delay_ratio.sp", GATES, "crsabl_over_sabl", "delay_ratio_tt", "tt"),
+    ("crosscheck_precharge.sp", GATES, "SABL_AND2_precharge_ok", "SABL_AND2_max_load_precharge", COLD),
+    ("crosscheck_precharge.sp", GATES, "CRSABL_AND2_precharge_ok", "CRSABL_AND2_max_load_precharge", COLD),
 ]
 
 # v(W) may sit on either side of 0 V, so it is compared by size after its sign
@@ -137,3 +139,16 @@ def test_exchanged_rails_are_caught(values, second_run):
         wrong = figure(printed, f"{gate}_swapped_ok")
         print(f"crosscheck: {gate}_charge_share at {COLD}: bench {bench:g}, rails exchanged {wrong:g}")
         assert bench == 1 and wrong == 0, f"{gate}: bench {bench:g}, exchanged rails {wrong:g}"
+
+
+def test_precharge_exchanged_rails_and_overload_are_caught(values, second_run):
+    # The same cycles judged with Y and Y_N exchanged, and CRSABL_AND2 with 40 fF, must fail where the bench passed
+    printed = second_run("crosscheck_precharge.sp", GATES, COLD)
+    for gate in GATES:
+        bench = bench_value(values, f"{gate}_max_load_precharge", COLD)
+        wrong = figure(printed, f"{gate}_swapped_ok")
+        print(f"crosscheck: {gate}_max_load_precharge at {COLD}: bench {bench:g}, rails exchanged {wrong:g}")
+        assert bench == 1 and wrong == 0, f"{gate}: bench {bench:g}, exchanged rails {wrong:g}"
+    overloaded = figure(printed, "CRSABL_AND2_at_40ff_ok")
+    print(f"crosscheck: CRSABL_AND2 with 40 fF at {COLD}: {overloaded:g}")
+    assert overloaded == 0, "CRSABL_AND2 passed with 40 fF on each output"

@@ -348,6 +348,9 @@ def test_committed_liberty_reads_with_every_built_cell(path):
         pins = {str(pin.args[0]): pin for pin in group.get_groups("pin")}
         assert sorted(pins) == sorted(description.inputs + description.outputs)
         for output in description.outputs:
+            # CRSABL_AND2 precharges at most 5 fF in time at ss_cold under mismatch; the other cells the grid's last load
+            expected = 0.005 if name == "CRSABL_AND2" else ch.LOADS_PF[-1]
+            assert float(pins[output]["max_capacitance"]) == pytest.approx(expected)
             timings = pins[output].get_groups("timing")
             assert timings, f"{name} {output} has no arc"
             # LSDN_X1's X crosses half swing within about 1 ps of A on the slowest ramp, so a delay may dip below 0

@@ -38,6 +38,14 @@ def test_committed_deck_is_the_generator_output():
         [ROOT / path for path in precharge.LIBERTY_FILES]))
 
 
+def test_second_route_deck_takes_the_committed_loads(cases):
+    # tests/test_bench_crosscheck.py runs this deck beside the bench; its loads are written in it by hand
+    loads = precharge.max_loads([ROOT / path for path in precharge.LIBERTY_FILES])
+    line = next(line for line in (cases / "crosscheck_precharge.sp").read_text().splitlines()
+                if line.startswith(".param sabl_load="))
+    assert line == f".param sabl_load={loads['SABL_AND2']:g}f crsabl_load={loads['CRSABL_AND2']:g}f"
+
+
 @pytest.mark.parametrize("old, new, message", [
     # Y and Y_N of one cell apart, in either order
     ("pin (Y) { direction : output; max_capacitance : 0.015; }",

@@ -26,6 +26,14 @@ SLEWS_NS = (0.010, 0.040, 0.130, 0.400)
 LOADS_PF = (0.001, 0.004, 0.013, 0.040)
 SEARCH_POINT = (1, 1)
 
+# Largest output load, in pF, where it is below the grid's last load. CRSABL_AND2 discharges its outputs in
+# precharge only through the restorer NMOS, whose gates are the sense nodes at about VDD - |Vtp|, near the NMOS
+# threshold at ss, 1.08 V and -40 C. There it brings 20 fF below 10% of VDD within the 25 ns of precharge of its
+# 20 MHz clock without mismatch, but under the kit's mismatch models 3 of 16 samples fail at 15 fF and one leaves
+# 103 mV of the 108 mV limit at 8 fF, against 2.9 mV at 5 fF (specification results, Largest output load of
+# the AND2 gates).
+MAX_LOAD_PF = {"CRSABL_AND2": 0.005}
+
 # Thresholds as shares of each pin's own swing, as in the kit's Liberty
 DELAY_THRESHOLD = 0.5
 SLEW_LOWER = 0.2
@@ -961,7 +969,7 @@ def cell_liberty(cell, corner, tables, leakage):
                   f'      function : "{cell.functions[output]}";',
                   f"      related_power_pin : {cell.pin_supply(output)};",
                   "      related_ground_pin : VSS;",
-                  f"      max_capacitance : {fmt(LOADS_PF[-1])};"]
+                  f"      max_capacitance : {fmt(MAX_LOAD_PF.get(cell.name, LOADS_PF[-1]))};"]
         for table in (table for table in tables if table.arc.output == output):
             lines += ["      timing () {",
                       f'        related_pin : "{table.arc.pin}";',

@@ -61,7 +61,7 @@ Choose the stripe offset so that a strap centred under a stripe puts its cell on
 
 ## Timing and power views
 
-The Liberty files are characterised on the netlists that `signoff extract` writes, with parasitic capacitance, at the two CI corners (tt at 1.2 V and 27 C, ss at 1.08 V and 125 C, with VDDH at 3.3 V and 3.0 V). Every table is 4 by 4, over input slews of 10, 40, 130 and 400 ps and loads of 1, 4, 13 and 40 fF. Delays are taken at 50% of each pin's own swing and slews from 20% to 80%, driven by a straight ramp, as in the kit's own Liberty. The files carry pg_pin groups and a voltage_map for VDD, VDDH and VSS, and each signal pin names the supply it swings to. LSDN_X1's A is characterised at the VDDH swing, although the cell has no VDDH pin. At the 400 ps ramp with 1 fF its X crosses half swing within about 1 ps of A, so that rise delay is close to zero. CRSABL_AND2's output transitions pass the 400 ps top of the slew index at a few femtofarads at ss_hot, so keep its loads small.
+The Liberty files are characterised on the netlists that `signoff extract` writes, with parasitic capacitance, at the two CI corners (tt at 1.2 V and 27 C, ss at 1.08 V and 125 C, with VDDH at 3.3 V and 3.0 V). Every table is 4 by 4, over input slews of 10, 40, 130 and 400 ps and loads of 1, 4, 13 and 40 fF. Delays are taken at 50% of each pin's own swing and slews from 20% to 80%, driven by a straight ramp, as in the kit's own Liberty. The files carry pg_pin groups and a voltage_map for VDD, VDDH and VSS, and each signal pin names the supply it swings to. LSDN_X1's A is characterised at the VDDH swing, although the cell has no VDDH pin. At the 400 ps ramp with 1 fF its X crosses half swing within about 1 ps of A, so that rise delay is close to zero. CRSABL_AND2's Y and Y_N take at most 5 fF each (their max_capacitance), a load that the cell brings below 10% of VDD within the 25 ns of precharge of its 20 MHz clock at ss, 1.08 V and -40 C under the kit's mismatch models (specification results, Largest output load of the AND2 gates); the other cells take the grid's 40 fF. CRSABL_AND2's falling output transitions are beyond the 400 ps top of the slew index at every load at ss_hot and from 4 fF at tt.
 
 | Cell | Arcs | Side state in the tables |
 |---|---|---|

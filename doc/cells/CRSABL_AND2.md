@@ -36,7 +36,7 @@ The outputs and the sense nodes run straight from their NMOS to their PMOS, and 
 
 ## Output restorer
 
-Each output is restored to full swing by the two-transistor circuit of Figure 3 (right) of the paper, whose PMOS is fed from the other sense node, so no current flows from VDD during precharge. Its drive is weaker than a static inverter's. The paper's high-Vt restorer (Figure 3, left) needs a high-Vt PMOS that SG13G2 does not offer, so it is not built. CRSABL_AND2_EN offers the enable-gated restorer (Figure 3, middle) instead, with an extra input EN.
+Each output is restored to full swing by the two-transistor circuit of Figure 3 (right) of the paper, whose PMOS is fed from the other sense node, so no current flows from VDD during precharge. Its drive is weaker than a static inverter's: its NMOS discharges the output in precharge from a sense node at about VDD - |Vtp|, so each output takes at most 5 fF, a load that it brings below 10% of VDD within 25 ns of precharge at ss, 1.08 V and -40 C under the kit's mismatch models (specification results, Largest output load of the AND2 gates). The paper's high-Vt restorer (Figure 3, left) needs a high-Vt PMOS that SG13G2 does not offer, so it is not built. CRSABL_AND2_EN offers the enable-gated restorer (Figure 3, middle) instead, with an extra input EN.
 
 ## Figures
 
