@@ -287,16 +287,21 @@ Every kind of figure the benches print is compared at one point with a second si
      - same run, W read where CLK reaches VDD, compared by size after its sign
    * - CRSABL_AND2_charge_share_w
      - ss_hot, -40 C
-     - -214.92 mV
-     - -215.05 mV
+     - -160.12 mV
+     - -160.45 mV
      - same run
    * - delay_ratio_tt
      - tt
-     - 1.4076
-     - 1.4168
+     - 1.1763
+     - 1.1853
      - four transients, each after an evaluation of the other output, with 30 ps edges and the inputs settled 2 ns before CLK, each crossing found on its own
+   * - SABL_AND2_max_load_precharge, CRSABL_AND2_max_load_precharge
+     - ss_hot, -40 C
+     - 1 and 1
+     - 1 and 1
+     - five cycles on ideal 40 ps ramps in place of the kit drivers, each output taken as its highest over the last 200 ps before CLK rises. Judged with the rails exchanged it gives 0 and 0, and with 40 fF on CRSABL_AND2 it fails that gate
 
-The figures were printed by ``pytest -s tests/test_bench_crosscheck.py`` after the same ``make test`` run, and the CRSABL_AND2 and delay ratio rows again on 2026-12-20 after the sign-off run of the pass-pair layout. The test also runs ``tests/cases/crosscheck_ls_switch_other_edge.sp``, a copy of the ls_switch deck that takes each delay on the opposite edge of A. It gave 1.1256 ns for the rise and 0.1630 ns for the fall, and the test passes only because neither agrees with the bench. The LSUP_X1 figures were printed the same way after the ``make test`` run of 2026-12-20, and its deck takes each delay on the opposite edge too, giving 1.4223 ns for the rise and 1.0150 ns for the fall, which the test must also see disagree.
+The figures were printed by ``pytest -s tests/test_bench_crosscheck.py`` after the same ``make test`` run, and the rows of the two AND2 gates and the delay ratio again on 2026-12-21 after the sign-off run of ``.ci/run`` on a clean clone of 5c85f91, with the 14-site CRSABL_AND2. The test also runs ``tests/cases/crosscheck_ls_switch_other_edge.sp``, a copy of the ls_switch deck that takes each delay on the opposite edge of A. It gave 1.1256 ns for the rise and 0.1630 ns for the fall, and the test passes only because neither agrees with the bench. The LSUP_X1 figures were printed the same way after the ``make test`` run of 2026-12-20, and its deck takes each delay on the opposite edge too, giving 1.4223 ns for the rise and 1.0150 ns for the fall, which the test must also see disagree.
 
 Stacked cells
 -------------
@@ -621,7 +626,7 @@ Without mismatch 20 fF would pass, but the restorer NMOS work near their thresho
      - 2.9 mV
      - 0.27 mV
 
-The characteriser therefore gives CRSABL_AND2's Y and Y_N a max_capacitance of 5 fF, and the other cells keep the grid's 40 fF; their tables still run to 40 fF. ``signoff sim signoff/efras.toml precharge`` at both CI corners at -40 C and 125 C, on the committed deck, passes both gates at every point on 2026-12-20: CRSABL_AND2's highest output as CLK rises is 0.12 mV at ss_hot and -40 C and at most 0.03 mV elsewhere, and SABL_AND2's at most 0.003 mV with 40 fF. The rows run without mismatch, so they would not see a load between 8 and 20 fF; the mismatch runs above are the evidence for 5 fF.
+The characteriser therefore gives CRSABL_AND2's Y and Y_N a max_capacitance of 5 fF, and the other cells keep the grid's 40 fF; their tables still run to 40 fF. ``signoff sim signoff/efras.toml precharge`` at both CI corners at -40 C and 125 C, on the committed deck, passes both gates at every point on 2026-12-21: CRSABL_AND2's highest output as CLK rises is 0.12 mV at ss_hot and -40 C and at most 0.03 mV elsewhere, and SABL_AND2's at most 0.003 mV with 40 fF. The rows run without mismatch, so they would not see a load between 8 and 20 fF; the mismatch runs above are the evidence for 5 fF.
 
 Schematic study of SABL_AND2 and CRSABL_AND2
 ---------------------------------------------
@@ -976,7 +981,7 @@ The committed length is 1.50 um. It widens SABL_AND2 from 11 to 12 sites, and be
 SABL_AND2 and CRSABL_AND2 after extraction
 ------------------------------------------
 
-The values were made by ``signoff run signoff/efras.toml`` on 2026-12-20, on the committed layouts with the pass-pair network and the 0.45 um foot, and read from ``build/signoff/efras/spec/values.csv``. The ``_corner`` twins run tt at 27 C and ss_hot at its own 125 C.
+The values were made by ``signoff run signoff/efras.toml`` in ``.ci/run`` on a clean clone of 5c85f91 on 2026-12-21, on the committed layouts (the 14-site CRSABL_AND2), and read from ``build/signoff/efras/spec/values.csv``. The ``_corner`` twins run tt at 27 C and ss_hot at its own 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -1002,7 +1007,7 @@ The values were made by ``signoff run signoff/efras.toml`` on 2026-12-20, on the
      - -43.4 mV
      - 30.0 mV
      - -68.1 mV
-     - -31.5 mV
+     - -31.6 mV
      -
      -
    * - CRSABL_AND2_charge_share
@@ -1015,10 +1020,10 @@ The values were made by ``signoff run signoff/efras.toml`` on 2026-12-20, on the
      - 1
    * - CRSABL_AND2_charge_share_w
      - at most 50 mV
-     - -190.1 mV
-     - -22.9 mV
-     - -214.9 mV
-     - -103.9 mV
+     - -126.3 mV
+     - 7.4 mV
+     - -160.1 mV
+     - -74.6 mV
      -
      -
 
@@ -1031,11 +1036,11 @@ The values were made by ``signoff run signoff/efras.toml`` on 2026-12-20, on the
      - Schematic study
    * - delay_ratio_tt
      - at most 1.45
-     - 1.408 (SABL_AND2 449.3 ps, CRSABL_AND2 632.4 ps)
+     - 1.176 (SABL_AND2 449.3 ps, CRSABL_AND2 528.5 ps)
      - 1.200
    * - delay_ratio_ss_hot
      - at most 1.50
-     - 1.460 (SABL_AND2 748.3 ps, CRSABL_AND2 1092.6 ps)
+     - 1.199 (SABL_AND2 748.3 ps, CRSABL_AND2 897.0 ps)
      - 1.227
 
 The charge_share bench replays the worst case of section 2.5 of the paper for both orders of the input pairs, all four final inputs and gaps of 50 ps, 100 ps, 200 ps, 500 ps, 1 ns, 3 ns, 10 ns and 25 ns (half of the 50 ns period) between them. A run passes when the output that must stay low stays below 0.2 VDD from the rising to the falling CLK edge, and the other ends above 0.8 VDD 5 ns after the second pair, with one rising crossing of VDD / 2. Each gate has its own clock. CRSABL_AND2 gets the 25 ns of precharge it needs to equalise. SABL_AND2 gets 5 ns, because leakage from its tails, which precharge to about VDD - Vtn, keeps raising W at 125 C, and a longer precharge would leave W above the 50 mV that marks the worst case. v(W) is taken at the end of the rising CLK edge, after CLK has coupled into W. It is negative wherever the channel charge of A and B, left on W as they turn off, outweighs the leakage. The bench entry lists the two v(W) figures in ``as_printed``, because a negative v(W) is a real and harder case, not a sign error.

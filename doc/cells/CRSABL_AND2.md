@@ -1,6 +1,6 @@
 # CRSABL_AND2
 
-CRSABL_AND2 is the charge-recycling sense-amplifier-based AND2 and NAND2 gate of Charge Recycling Sense Amplifier Based Logic (Tiri, Verbauwhede), section 2.5. It takes dual-rail domino inputs and gives dual-rail domino outputs, so it drives the next differential gate directly. Its energy per cycle does not depend on the data, and it draws less energy and a lower peak current than SABL_AND2 because one clocked PMOS shares the charge of the high sense node with the low one at the start of precharge.
+CRSABL_AND2 is the charge-recycling sense-amplifier-based AND2 and NAND2 gate of Charge Recycling Sense Amplifier Based Logic (Tiri, Verbauwhede), section 2.5. It takes dual-rail domino inputs and gives dual-rail domino outputs, so it drives the next differential gate directly. It is built so that every cycle charges the same nodes, but its energy per cycle still depends on the operands beyond the specification's NSD limit everywhere and its NED limit everywhere but at tt and 125 C (specification results, Energy masking). It draws less energy and a lower peak current than SABL_AND2 because one clocked PMOS shares the charge of the high sense node with the low one at the start of precharge.
 
 | Pin | Direction | Function |
 |---|---|---|

@@ -1,6 +1,6 @@
 # SABL_AND2
 
-SABL_AND2 is the sense-amplifier-based AND2 and NAND2 gate of Charge Recycling Sense Amplifier Based Logic (Tiri, Verbauwhede), sections 2.1 and 2.5. It takes dual-rail domino inputs and gives dual-rail domino outputs, so it drives the next differential gate directly. It charges the same capacitance in every cycle, so its energy per cycle does not depend on the data.
+SABL_AND2 is the sense-amplifier-based AND2 and NAND2 gate of Charge Recycling Sense Amplifier Based Logic (Tiri, Verbauwhede), sections 2.1 and 2.5. It takes dual-rail domino inputs and gives dual-rail domino outputs, so it drives the next differential gate directly. It is built so that every cycle charges the same nodes, but its energy per cycle still depends on the operands beyond the specification's NED and NSD limits (specification results, Energy masking).
 
 | Pin | Direction | Function |
 |---|---|---|
