@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds the findings of the design review of the architecture (R1 to R14), of a second review of the plan (S1 to S6), which read the plan and ran no simulation, and of later reviews that probed the landed cells with their own decks or the kit's DRC (R15 to R21, R27 and R29). Every row names the bench, check or run that covers it, and a row whose part is not built yet names that part and stands on the pending list (``signoff/pending``) until the part lands. When you land a part, you update its rows here and its entries in the pending list together.
+This table holds the findings of the design review of the architecture (R1 to R14), of a second review of the plan (S1 to S6), which read the plan and ran no simulation, and of later reviews that probed the landed cells with their own decks or the kit's DRC (R15 to R21, R27, R29 and R30). Every row names the bench, check or run that covers it, and a row whose part is not built yet names that part and stands on the pending list (``signoff/pending``) until the part lands. When you land a part, you update its rows here and its entries in the pending list together.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,11 @@ This table holds the findings of the design review of the architecture (R1 to R1
      - At ss, 1.08 V and -40 C, CRSABL_AND2 still held its Liberty's 40 fF at 0.35 V when CLK rose.
      - Y and Y_N take at most 5 fF (max_capacitance).
      - Precharge bench, rows ``*_max_load_precharge``.
+   * - R30
+     - high
+     - After an evaluation and 25 ns of precharge, CRSABL_AND2's rising outputs were up to 11% slower than its Liberty, which started from an unlimited precharge.
+     - Each table takes the slower of both histories.
+     - ``tests/test_liberty_history.py``.
    * - S1
      - high
      - In CRSABL_AND2 at ss and -40 C, A can rise while B and B_N are still 0. W then takes charge from the node behind Y and Y can pulse high before the latch recovers, and the bench prints 1 although the pulse would already have evaluated the next domino gate.

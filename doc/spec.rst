@@ -482,7 +482,7 @@ SABL_AND2 misses NED and NSD at every point, and CRSABL_AND2 meets NED only at t
 Characterisation
 ----------------
 
-``make lib`` characterises the five built cells at tt and ss_hot on the netlists of ``signoff extract``, as the README describes under Timing and power views, and writes ``lib/efras_tt_1p20V_27C.lib``, ``lib/efras_ss_hot_1p08V_125C.lib`` and the Verilog models. The figures below are read from those files, written by ``make models`` on 2026-12-20 on the layouts after the stacking fix and, for CRSABL_AND2, on its 14-site layout, at 40 ps input slew and 4 fF on each output. Energies are per transition from the supplies, less leakage and, for a rising output, less the load's C V^2. Leakage is the mean over every legal input state.
+``make lib`` characterises the five built cells at tt and ss_hot on the netlists of ``signoff extract``, as the README describes under Timing and power views, and writes ``lib/efras_tt_1p20V_27C.lib``, ``lib/efras_ss_hot_1p08V_125C.lib`` and the Verilog models. The figures below are read from those files, written by ``make models`` on 2026-12-20 on the layouts after the stacking fix and, for CRSABL_AND2, by ``make lib`` on 2026-12-21 on its 14-site layout with the histories of the README's Timing and power views, at 40 ps input slew and 4 fF on each output. Energies are per transition from the supplies, less leakage and, for a rising output, less the load's C V^2. Leakage is the mean over every legal input state.
 
 .. list-table::
    :header-rows: 1
@@ -552,20 +552,20 @@ Characterisation
      - 336 pW
    * - CRSABL_AND2, CLK to Y
      - tt
-     - 399 / 486 ps
+     - 407 / 486 ps
      - 259 / 465 ps
      - 7.94 / 6.74 fJ
      - CLK 2.96 fF, data 0.84 to 1.01 fF
      - 76 pW
    * - CRSABL_AND2, CLK to Y
      - ss_hot
-     - 669 / 992 ps
+     - 702 / 992 ps
      - 397 / 1029 ps
      - 6.32 / 4.92 fJ
      - CLK 2.88 fF, data 0.82 to 1.00 fF
      - 417 pW
 
-``signoff run signoff/efras.toml`` on the same files, on 2026-12-20, passes every logic, liberty and arcs item of the five cells at both corners (29, 63 and 204 items, the others belonging to cells not built yet), and rebuilt holds the committed Liberty and Verilog equal to the ones CI builds. The accuracy figures that follow were read from the run before the 14-site CRSABL_AND2 layout and were not read again for this one. In arcs, every delay lies within 1.3% of ngspice's delay in the slowest side state that the arc allows, except LSDN_X1's near-zero point below (1.29 ps against 1.22 ps). Every slew lies within 2.2%, each energy within 4.2% and each leakage state within 0.2%, and each pin capacitance within the range that ngspice gives. The check simulates each delay in every side state that the arc allows, while the tables hold only the state that was slowest at 40 ps and 4 fF. ``tests/test_characterise.py`` compares LSDN_X1 at tt, 40 ps and 4 fF with a second deck that measures by ngspice's own ``.meas`` lines (``tests/cases/characterise_lsdn_point.sp``). After the stacking fix the characteriser gives 63.88 ps and 423.18 ps against 63.88 ps and 423.18 ps, and 0.938 fJ and 9.886 fJ against 0.938 fJ and 9.914 fJ. The test holds them within 3%, and the two edges differ by a factor of 6.6 in delay and 10.5 in energy, so a swapped edge or a factor of 2 fails it.
+``signoff run signoff/efras.toml`` on the files of 2026-12-20 passed every logic, liberty and arcs item of the five cells at both corners (29, 63 and 204 items, the others belonging to cells not built yet), and rebuilt holds the committed Liberty and Verilog equal to the ones CI builds. With CRSABL_AND2's rising delays taken after an evaluation and 25 ns of precharge, ``signoff run signoff/efras.toml --only arcs,liberty,rebuilt`` on 2026-12-21 passes every liberty and rebuilt item and every arcs item but six rising delays of CRSABL_AND2, where the table lies 5.4% to 10.1% above the check's re-simulation. The check starts every arc from the DC operating point, the unlimited precharge, so those six stand in ``signoff/pending`` with a reason that starts with 'tool:'. ``tests/test_liberty_history.py`` re-simulates two ss_hot points after an evaluation of the other output and 25 ns of precharge, with its own deck: B_N to Y_N at 10 ps and 1 fF gives 503.6 ps against 503.6 ps in the table (452.3 ps before), and CLK to Y 572.4 ps against 573.0 ps (538.0 ps before). The accuracy figures that follow were read from the run before the 14-site CRSABL_AND2 layout and were not read again for this one. In arcs, every delay lies within 1.3% of ngspice's delay in the slowest side state that the arc allows, except LSDN_X1's near-zero point below (1.29 ps against 1.22 ps). Every slew lies within 2.2%, each energy within 4.2% and each leakage state within 0.2%, and each pin capacitance within the range that ngspice gives. The check simulates each delay in every side state that the arc allows, while the tables hold only the state that was slowest at 40 ps and 4 fF. ``tests/test_characterise.py`` compares LSDN_X1 at tt, 40 ps and 4 fF with a second deck that measures by ngspice's own ``.meas`` lines (``tests/cases/characterise_lsdn_point.sp``). After the stacking fix the characteriser gives 63.88 ps and 423.18 ps against 63.88 ps and 423.18 ps, and 0.938 fJ and 9.886 fJ against 0.938 fJ and 9.914 fJ. The test holds them within 3%, and the two edges differ by a factor of 6.6 in delay and 10.5 in energy, so a swapped edge or a factor of 2 fails it.
 
 Three properties of the cells show in the tables and matter when you use them:
 

@@ -246,6 +246,74 @@ def test_data_arc_sets_its_side_inputs_in_precharge():
     assert list(plan.windows) == ["rise"]
 
 
+def test_histories_raise_each_output_alone():
+    sabl = cell("SABL_AND2")
+    found = ch.histories(sabl)
+    assert found[0] is None
+    # Y only with A and B; Y_N from the legal states with two inputs high, the first in order
+    assert found[1:] == [{"A": 1, "A_N": 0, "B": 1, "B_N": 0}, {"A": 0, "A_N": 1, "B": 0, "B_N": 1}]
+    assert [ch.history_label(history, sabl) for history in found] == ["dc", "after_Y", "after_Y_N"]
+    assert ch.histories(cell("LSDN_X1")) == [None]
+
+
+def test_history_evaluates_then_precharges_25_ns_before_the_measured_cycle():
+    sabl = cell("SABL_AND2")
+    arc = next(arc for arc in ch.find_arcs(sabl) if (arc.pin, arc.output) == ("B", "Y_N"))
+    side = arc.rise_states[0]
+    history = {"A": 1, "A_N": 0, "B": 1, "B_N": 0}
+    plan = ch.arc_plan(sabl, arc, side, 0.04, 0.004, history)
+    phase = ch.phase_ns(sabl, 0.004)
+    assert plan.initial == {"A": 1, "A_N": 0, "B": 1, "B_N": 0, "CLK": 0}
+    order = [(step.pin, step.rise, round(step.at_ns, 6)) for step in plan.steps]
+    fall = ch.SETTLE_NS + phase
+    measured = fall + ch.PRECHARGE_NS
+    assert order == [("CLK", True, ch.SETTLE_NS), ("CLK", False, round(fall, 6)),
+                     ("A", False, round(fall + 1, 6)), ("B", False, round(fall + 1, 6)),
+                     ("A_N", True, round(fall + 10, 6)),
+                     ("CLK", True, round(measured, 6)), ("B", True, round(measured + ch.SETUP_NS, 6)),
+                     ("CLK", False, round(measured + ch.SETUP_NS + phase, 6)),
+                     ("A_N", False, round(measured + ch.SETUP_NS + 2 * phase, 6)),
+                     ("B", False, round(measured + ch.SETUP_NS + 2 * phase, 6))]
+    assert plan.windows == {"rise": (measured + ch.SETUP_NS, measured + ch.SETUP_NS + phase)}
+
+
+def test_table_takes_the_greater_of_two_starts_in_either_order():
+    # At (0, 0) the unlimited precharge is slower, at (1, 2) the earlier evaluation; every other point is equal
+    results = {}
+    for slew_index in range(len(ch.SLEWS_NS)):
+        for load_index in range(len(ch.LOADS_PF)):
+            for label in ("dc", "after"):
+                results[("arc", label, slew_index, load_index)] = ch.PointResult({"rise": 1e-10}, {}, {}, {})
+    results[("arc", "dc", 0, 0)].delay["rise"] = 3e-10
+    results[("arc", "after", 0, 0)].delay["rise"] = 2e-10
+    results[("arc", "dc", 1, 2)].delay["rise"] = 4e-10
+    results[("arc", "after", 1, 2)].delay["rise"] = 5e-10
+    for labels in (["dc", "after"], ["after", "dc"]):
+        values = ch.grid_values(results, "arc", labels, lambda result: result.delay["rise"])
+        assert values[0][0] == 3e-10 and values[1][2] == 5e-10 and values[3][3] == 1e-10
+    assert ch.grid_values(results, "arc", ["after"], lambda result: result.delay["rise"])[0][0] == 2e-10
+
+
+def test_energy_is_taken_whole_from_the_run_of_greater_total():
+    results = {}
+    for slew_index in range(len(ch.SLEWS_NS)):
+        for load_index in range(len(ch.LOADS_PF)):
+            for label, total in (("dc", 2e-15), ("after", 3e-15)):
+                energy = {"total": total, "supplies": {"VDD": total + 1e-15}, "load": 1e-15}
+                results[("arc", label, slew_index, load_index)] = ch.PointResult({}, {}, {"rise": energy}, {})
+    for labels in (["dc", "after"], ["after", "dc"]):
+        values = ch.grid_values(results, "arc", labels, lambda result: result.energy["rise"],
+                                key=lambda energy: energy["total"])
+        assert values[2][1] == {"total": 3e-15, "supplies": {"VDD": 4e-15}, "load": 1e-15}
+
+
+def test_static_cell_has_no_history_to_run():
+    lsdn = cell("LSDN_X1")
+    arc = ch.find_arcs(lsdn)[0]
+    with pytest.raises(ch.CharacterisationError, match="static"):
+        ch.arc_plan(lsdn, arc, {}, 0.04, 0.004, {"A": 1})
+
+
 def test_operating_point_starts_within_the_rails():
     levels = {"v(xdut.sense_y)": 1.27, "v(xdut.z)": -3e-6, "v(y)": 0.6}
     assert ch.within_rails(levels, 1.2) == {"v(xdut.sense_y)": 1.2, "v(xdut.z)": 0.0, "v(y)": 0.6}

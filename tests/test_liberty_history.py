@@ -56,7 +56,6 @@ def test_agreement_just_either_side_of_its_bound(table, simulated, expected):
     assert agrees(table, simulated) is expected
 
 
-@pytest.mark.xfail(strict=True, reason="the characteriser starts every transient from an unlimited precharge")
 @pytest.mark.parametrize("pin, output, side, history, slew_index, load_index", POINTS,
                          ids=[f"{point[0]}_{point[1]}" for point in POINTS])
 def test_table_is_not_faster_than_after_a_25_ns_precharge(tmp_path, pin, output, side, history, slew_index,

@@ -47,6 +47,12 @@ SETTLED_TAIL_NS = 0.1
 
 # Time plan of a transient, in ns
 SETTLE_NS = 1.0
+# History of a dynamic cell before its measured cycle, besides an unlimited precharge: an evaluation that raises
+# one output, then the 25 ns of precharge of the specified 20 MHz clock, with that evaluation's inputs dropped
+# 1 ns after CLK falls and the side inputs of the measured cycle set 10 ns into the precharge
+PRECHARGE_NS = 25.0
+HISTORY_DROP_NS = 1.0
+HISTORY_SIDE_NS = 10.0
 PHASE_NS = 2.0
 PHASE_NS_SLOW = {"LSUP_X1": 5.0}
 SETUP_NS = 1.5
@@ -361,6 +367,30 @@ def slowest(delays):
     return worst
 
 
+def histories(cell):
+    """Histories before a measured cycle: None for an unlimited precharge and, for a dynamic cell, the inputs
+    of an evaluation that raises each output alone, the legal one with most inputs high and first in order."""
+    if not cell.dynamic:
+        return [None]
+    found = [None]
+    for output in cell.outputs:
+        raising = [state for state in cell.states() if state[cell.clock]
+                   and all(cell.output(other, state) == (other == output) for other in cell.outputs)]
+        if not raising:
+            raise CharacterisationError(f"{cell.name}: no legal input state raises {output} alone")
+        state = max(raising, key=lambda state: sum(state.values()))
+        found.append({pin: value for pin, value in state.items() if pin != cell.clock})
+    return found
+
+
+def history_label(history, cell):
+    """'dc' for an unlimited precharge, else the output that the earlier evaluation raised."""
+    if history is None:
+        return "dc"
+    state = dict(history, **{cell.clock: 1})
+    return "after_" + "".join(output for output in cell.outputs if cell.output(output, state))
+
+
 # Decks
 
 @dataclass(frozen=True)
@@ -493,13 +523,14 @@ def phase_ns(cell, load_pf):
     return PHASE_NS_SLOW.get(cell.name, PHASE_NS) + PHASE_NS_PER_PF * load_pf
 
 
-def arc_plan(cell, arc, side, slew_ns, load_pf):
+def arc_plan(cell, arc, side, slew_ns, load_pf, history=None):
     """Inputs and windows for one transient that gives both edges of the arc under one side state.
 
     A static cell starts with the side inputs in place and the pin low, and the pin rises and then falls.
-    A dynamic cell starts in precharge with the side inputs already in place. For a clock arc the clock
-    rises and falls. For a data arc the clock rises, then the pin, and the clock falls to end the cycle.
-    The inputs then return low.
+    A dynamic cell starts in precharge with the side inputs already in place, or, with a history (the inputs
+    of an earlier evaluation), first evaluates those inputs, and the side inputs are set during the 25 ns of
+    precharge that follow. For a clock arc the clock then rises and falls. For a data arc the clock rises,
+    then the pin, and the clock falls to end the cycle. The inputs then return low.
     """
     phase = phase_ns(cell, load_pf)
     steps = []
@@ -507,6 +538,8 @@ def arc_plan(cell, arc, side, slew_ns, load_pf):
     moment = SETTLE_NS
     initial = dict(side, **{arc.pin: 0})
     if not cell.dynamic:
+        if history is not None:
+            raise CharacterisationError(f"{cell.name} is static and has no history to run")
         for edge, rise in (("rise", True), ("fall", False)):
             steps.append(Step(arc.pin, moment, rise, slew_ns))
             windows[edge] = (moment, moment + phase)
@@ -514,6 +547,16 @@ def arc_plan(cell, arc, side, slew_ns, load_pf):
         return Plan(initial, steps, moment + END_NS, windows)
 
     initial[cell.clock] = 0
+    if history is not None:
+        initial = {pin: (0 if pin == cell.clock else history.get(pin, 0)) for pin in cell.inputs}
+        steps.append(Step(cell.clock, moment, True, SIDE_SLEW_NS))
+        moment += phase
+        steps.append(Step(cell.clock, moment, False, SIDE_SLEW_NS))
+        steps += [Step(pin, moment + HISTORY_DROP_NS, False, SIDE_SLEW_NS)
+                  for pin in cell.inputs if initial[pin]]
+        steps += [Step(pin, moment + HISTORY_SIDE_NS, True, SIDE_SLEW_NS)
+                  for pin, value in side.items() if value and pin != cell.clock]
+        moment += PRECHARGE_NS
     if arc.pin == cell.clock:
         for edge, rise in (("rise", True), ("fall", False)):
             steps.append(Step(cell.clock, moment, rise, slew_ns))
@@ -527,7 +570,7 @@ def arc_plan(cell, arc, side, slew_ns, load_pf):
         moment += phase
         steps.append(Step(cell.clock, moment, False, SIDE_SLEW_NS))
         moment += phase
-    raised = [pin for pin, value in initial.items() if value]
+    raised = [pin for pin, value in side.items() if value and pin != cell.clock]
     if arc.pin != cell.clock:
         raised.append(arc.pin)
     steps += [Step(pin, moment, False, SIDE_SLEW_NS) for pin in raised]
@@ -640,10 +683,10 @@ class Job:
     leakage: dict
 
 
-def arc_job(root, out, cell, corner, arc, side, slew_index, load_index, tag, leakage):
+def arc_job(root, out, cell, corner, arc, side, slew_index, load_index, tag, leakage, history=None):
     slew = SLEWS_NS[slew_index]
     load = LOADS_PF[load_index]
-    plan = arc_plan(cell, arc, side, slew, load)
+    plan = arc_plan(cell, arc, side, slew, load, history)
     folder = Path(out) / corner.name / cell.name / f"{arc.pin}_{arc.output}_{tag}_s{slew_index}_l{load_index}"
     # Every output carries the load, as a dual-rail gate drives both rails alike
     loads = {output: load for output in cell.outputs}
@@ -681,62 +724,80 @@ def side_label(side):
 
 
 def characterise_arcs(root, out, cell, corner, workers, leakage):
-    """Slowest side state of each edge at the search point, then full tables in that state."""
+    """Slowest side state and history of each edge at the search point, then full tables in that side state.
+
+    Where that history is an earlier evaluation, the tables also run after an unlimited precharge, and each
+    delay, transition and energy entry is the greater of the two. Pin charge comes from the unlimited precharge.
+    """
     arcs = find_arcs(cell)
     leakage = {side_label(state): power for state, power in leakage}
+    starts = histories(cell)
 
-    # Side states at one grid point
+    # Side states and histories at one grid point
     candidates = []
     for arc in arcs:
         sides = []
         for side in arc.rise_states + arc.fall_states:
             if side not in sides:
                 sides.append(side)
-        candidates += [(arc, side) for side in sides]
-    jobs = [arc_job(root, out, cell, corner, arc, side, *SEARCH_POINT, f"search_{side_label(side)}", leakage)
-            for arc, side in candidates]
-    results = run_all(jobs, workers, f"{corner.name} {cell.name} side states")
+        candidates += [(arc, side, history) for side in sides for history in starts]
+    jobs = [arc_job(root, out, cell, corner, arc, side, *SEARCH_POINT,
+                    f"search_{side_label(side)}_{history_label(history, cell)}", leakage, history)
+            for arc, side, history in candidates]
+    results = run_all(jobs, workers, f"{corner.name} {cell.name} side states and histories")
     chosen = {}
     for arc in arcs:
         chosen[id(arc)] = {}
         for edge in arc.edges:
             states = arc.rise_states if edge == "rise" else arc.fall_states
-            delays = [result.delay[edge] for (candidate, side), result in zip(candidates, results)
-                      if candidate is arc and side in states]
-            chosen[id(arc)][edge] = states[slowest(delays)]
+            options = [(side, history, result.delay[edge])
+                       for (candidate, side, history), result in zip(candidates, results)
+                       if candidate is arc and side in states]
+            side, history, _ = options[slowest([delay for _, _, delay in options])]
+            chosen[id(arc)][edge] = (side, history)
 
     # Full tables
     grid = list(itertools.product(range(len(SLEWS_NS)), range(len(LOADS_PF))))
     jobs, keys = [], []
     for arc in arcs:
-        sides = []
-        for side in chosen[id(arc)].values():
-            if side not in sides:
-                sides.append(side)
-        for side in sides:
+        starts_of_arc = []
+        for side, history in chosen[id(arc)].values():
+            for start in ((side, None), (side, history)):
+                if start not in starts_of_arc:
+                    starts_of_arc.append(start)
+        for side, history in starts_of_arc:
+            label = start_label(side, history, cell)
             for slew_index, load_index in grid:
                 jobs.append(arc_job(root, out, cell, corner, arc, side, slew_index, load_index,
-                                    f"table_{side_label(side)}", leakage))
-                keys.append((id(arc), side_label(side), slew_index, load_index))
+                                    f"table_{label}", leakage, history))
+                keys.append((id(arc), label, slew_index, load_index))
     results = dict(zip(keys, run_all(jobs, workers, f"{corner.name} {cell.name} tables")))
 
     tables = []
     for arc in arcs:
         table = ArcTables(arc, chosen[id(arc)], {}, {}, {}, {})
-        for edge, side in chosen[id(arc)].items():
-            label = side_label(side)
-            table.delay[edge] = grid_values(results, id(arc), label, lambda r: r.delay[edge])
-            table.transition[edge] = grid_values(results, id(arc), label, lambda r: r.transition[edge])
-            table.energy[edge] = grid_values(results, id(arc), label, lambda r: r.energy[edge])
+        for edge, (side, history) in chosen[id(arc)].items():
+            labels = list(dict.fromkeys([start_label(side, None, cell), start_label(side, history, cell)]))
+            table.delay[edge] = grid_values(results, id(arc), labels, lambda r: r.delay[edge])
+            table.transition[edge] = grid_values(results, id(arc), labels, lambda r: r.transition[edge])
+            # An edge's energy is the run's supplies, load and total, taken whole from the run of greater total
+            table.energy[edge] = grid_values(results, id(arc), labels, lambda r: r.energy[edge],
+                                             key=lambda energy: energy["total"])
         # Pin charge at the middle slew and the largest load, whose long steps let the inner nodes settle
-        first = results[(id(arc), side_label(next(iter(chosen[id(arc)].values()))), 1, len(LOADS_PF) - 1)]
-        table.charge = first.charge
+        first = start_label(next(iter(chosen[id(arc)].values()))[0], None, cell)
+        table.charge = results[(id(arc), first, 1, len(LOADS_PF) - 1)].charge
         tables.append(table)
     return tables
 
 
-def grid_values(results, arc_key, label, pick):
-    return [[pick(results[(arc_key, label, slew_index, load_index)]) for load_index in range(len(LOADS_PF))]
+def start_label(side, history, cell):
+    return f"{side_label(side)}_{history_label(history, cell)}"
+
+
+def grid_values(results, arc_key, labels, pick, key=None):
+    """Each grid point's greatest value over the runs of the given starts, compared by key where given."""
+    return [[max((pick(results[(arc_key, label, slew_index, load_index)]) for label in labels), key=key)
+             for load_index in range(len(LOADS_PF))]
             for slew_index in range(len(SLEWS_NS))]
 
 

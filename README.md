@@ -63,13 +63,13 @@ Choose the stripe offset so that a strap centred under a stripe puts its cell on
 
 The Liberty files are characterised on the netlists that `signoff extract` writes, with parasitic capacitance, at the two CI corners (tt at 1.2 V and 27 C, ss at 1.08 V and 125 C, with VDDH at 3.3 V and 3.0 V). Every table is 4 by 4, over input slews of 10, 40, 130 and 400 ps and loads of 1, 4, 13 and 40 fF. Delays are taken at 50% of each pin's own swing and slews from 20% to 80%, driven by a straight ramp, as in the kit's own Liberty. The files carry pg_pin groups and a voltage_map for VDD, VDDH and VSS, and each signal pin names the supply it swings to. LSDN_X1's A is characterised at the VDDH swing, although the cell has no VDDH pin. At the 400 ps ramp with 1 fF its X crosses half swing within about 1 ps of A, so that rise delay is close to zero. CRSABL_AND2's Y and Y_N take at most 5 fF each (their max_capacitance), a load that the cell brings below 10% of VDD within the 25 ns of precharge of its 20 MHz clock at ss, 1.08 V and -40 C under the kit's mismatch models (specification results, Largest output load of the AND2 gates); the other cells take the grid's 40 fF. CRSABL_AND2's falling output transitions are beyond the 400 ps top of the slew index at every load at ss_hot and from 4 fF at tt.
 
-| Cell | Arcs | Side state in the tables |
+| Cell | Arcs | Side state and history in the tables |
 |---|---|---|
 | ISOLO_X1, LSDN_X1, LSUP_X1 | each input to X, both edges | the one state that passes the input |
-| SABL_AND2, CRSABL_AND2 | CLK to Y and Y_N, both edges | the slowest legal data state at 40 ps and 4 fF |
-| SABL_AND2, CRSABL_AND2 | A, B to Y and A_N, B, B_N to Y_N, rising only, with CLK high | the slowest legal state at 40 ps and 4 fF |
+| SABL_AND2, CRSABL_AND2 | CLK to Y and Y_N, both edges | the slowest legal data state and history at 40 ps and 4 fF |
+| SABL_AND2, CRSABL_AND2 | A, B to Y and A_N, B, B_N to Y_N, rising only, with CLK high | the slowest legal state and history at 40 ps and 4 fF |
 
-The data arcs of the AND2 gates hold only a rising output edge, because their inputs may only rise while CLK is high, and both outputs carry the same load in every table. In the data arcs and clock arcs the other inputs are set while CLK is low. Each table is taken in the side state that was slowest at one grid point (40 ps, 4 fF), and the specification results give how close that comes to the slowest state elsewhere. Energy tables are split by supply (related_pg_pin) and hold the energy beyond leakage and, for a rising output, beyond the load's C V^2. Leakage is given for every legal input state, each from an operating point that starts where a transient into that state ends, with every node brought within the rails. Pin capacitance is the charge an input takes on each edge divided by its swing, at 40 ps and 40 fF.
+The data arcs of the AND2 gates hold only a rising output edge, because their inputs may only rise while CLK is high, and both outputs carry the same load in every table. In the data arcs and clock arcs the other inputs are set while CLK is low. Before the measured cycle an AND2 gate has one of three histories: an unlimited precharge (a start from the DC operating point with CLK low), or an evaluation that raised Y, or one that raised Y_N, followed by the 25 ns of precharge of the specified 20 MHz clock, with that evaluation's inputs dropped 1 ns after CLK falls and the side inputs set 10 ns into the precharge. Each table is taken in the side state and history that were slowest at one grid point (40 ps, 4 fF); where that history is an earlier evaluation, the table also runs after an unlimited precharge and each delay, transition and energy entry is the greater of the two. The specification results give how close that comes to the slowest state elsewhere. CRSABL_AND2's sense nodes rise past VDD - |Vtp| only by subthreshold current, so a short precharge is its slowest history for the rising delays, up to 11% above those after an unlimited precharge at ss_hot, while its rising transitions are slower after the unlimited precharge. SABL_AND2 precharges its sense nodes to VDD, and its tables lie within 0.1 ps of those after an unlimited precharge. Energy tables are split by supply (related_pg_pin) and hold the energy beyond leakage and, for a rising output, beyond the load's C V^2. Leakage is given for every legal input state, each from an operating point that starts where a transient into that state ends, with every node brought within the rails. Pin capacitance is the charge an input takes on each edge divided by its swing, at 40 ps and 40 fF, after an unlimited precharge.
 
 The specify delays in the Verilog models are the ss_hot tables at 40 ps and 4 fF, rounded to 1 ps. A data arc's single rising delay is used for both edges.
 
