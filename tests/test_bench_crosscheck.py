@@ -131,24 +131,20 @@ def test_w_matches_second_simulation(values, second_run, name, row, where):
     assert agree(abs(bench), abs(second), TOLERANCE), f"{row}: bench {bench:.6g} mV, second {second:.6g} mV"
 
 
-def test_exchanged_rails_are_caught(values, second_run):
-    # Judging the same case with Y and Y_N exchanged must fail where the bench passed
-    printed = second_run("crosscheck_charge_share.sp", GATES, COLD)
+@pytest.mark.parametrize("deck, row", [("crosscheck_charge_share.sp", "charge_share"),
+                                       ("crosscheck_precharge.sp", "max_load_precharge")])
+def test_exchanged_rails_are_caught(values, second_run, deck, row):
+    # Judging the same cases with Y and Y_N exchanged must fail where the bench passed
+    printed = second_run(deck, GATES, COLD)
     for gate in GATES:
-        bench = bench_value(values, f"{gate}_charge_share", COLD)
+        bench = bench_value(values, f"{gate}_{row}", COLD)
         wrong = figure(printed, f"{gate}_swapped_ok")
-        print(f"crosscheck: {gate}_charge_share at {COLD}: bench {bench:g}, rails exchanged {wrong:g}")
+        print(f"crosscheck: {gate}_{row} at {COLD}: bench {bench:g}, rails exchanged {wrong:g}")
         assert bench == 1 and wrong == 0, f"{gate}: bench {bench:g}, exchanged rails {wrong:g}"
 
 
-def test_precharge_exchanged_rails_and_overload_are_caught(values, second_run):
-    # The same cycles judged with Y and Y_N exchanged, and CRSABL_AND2 with 40 fF, must fail where the bench passed
-    printed = second_run("crosscheck_precharge.sp", GATES, COLD)
-    for gate in GATES:
-        bench = bench_value(values, f"{gate}_max_load_precharge", COLD)
-        wrong = figure(printed, f"{gate}_swapped_ok")
-        print(f"crosscheck: {gate}_max_load_precharge at {COLD}: bench {bench:g}, rails exchanged {wrong:g}")
-        assert bench == 1 and wrong == 0, f"{gate}: bench {bench:g}, exchanged rails {wrong:g}"
-    overloaded = figure(printed, "CRSABL_AND2_at_40ff_ok")
+def test_precharge_overload_is_caught(second_run):
+    # CRSABL_AND2 with 40 fF on each output, far above its max_capacitance, must fail the second route
+    overloaded = figure(second_run("crosscheck_precharge.sp", GATES, COLD), "CRSABL_AND2_at_40ff_ok")
     print(f"crosscheck: CRSABL_AND2 with 40 fF at {COLD}: {overloaded:g}")
     assert overloaded == 0, "CRSABL_AND2 passed with 40 fF on each output"

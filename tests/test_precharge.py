@@ -39,7 +39,7 @@ def test_committed_deck_is_the_generator_output():
 
 
 def test_second_route_deck_takes_the_committed_loads(cases):
-    # tests/test_bench_crosscheck.py runs this deck beside the bench; its loads are written in it by hand
+    # tests/test_bench_crosscheck.py runs this deck beside the bench; its loads are fixed in its text
     loads = precharge.max_loads([ROOT / path for path in precharge.LIBERTY_FILES])
     line = next(line for line in (cases / "crosscheck_precharge.sp").read_text().splitlines()
                 if line.startswith(".param sabl_load="))

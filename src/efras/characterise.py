@@ -742,7 +742,7 @@ def characterise_arcs(root, out, cell, corner, workers, leakage):
                 sides.append(side)
         candidates += [(arc, side, history) for side in sides for history in starts]
     jobs = [arc_job(root, out, cell, corner, arc, side, *SEARCH_POINT,
-                    f"search_{side_label(side)}_{history_label(history, cell)}", leakage, history)
+                    f"search_{start_label(side, history, cell)}", leakage, history)
             for arc, side, history in candidates]
     results = run_all(jobs, workers, f"{corner.name} {cell.name} side states and histories")
     chosen = {}

@@ -38,6 +38,14 @@ def tag(gate):
     return gate.lower()
 
 
+def gate_lines(gate, supply, load_ff):
+    """The gate on nets named after it, fed from the supply net, with the load on each output."""
+    name = tag(gate)
+    return [f"x{name} {name}_a {name}_a_n {name}_b {name}_b_n {name}_clk {name}_y {name}_y_n {supply} 0 {gate}",
+            f"c{name}_y {name}_y 0 {load_ff:g}f",
+            f"c{name}_y_n {name}_y_n 0 {load_ff:g}f"]
+
+
 def data_sources(sequence):
     """Ideal operands of the domino drivers, set 5 ns into each precharge."""
     lines = []
@@ -114,11 +122,7 @@ def deck(sequence=ENERGY_SEQUENCE, load_ff=LOAD_FF, command="python -m efras.ene
             f"v{name}_clk_pin {name}_clk_driven {name}_clk 0",
         ]
         lines += [f"x{name}_{pair} d_{pair} clk {name}_{pair} {name}_data_vdd 0 domino_driver" for pair in PAIRS]
-        lines += [
-            f"x{name} {name}_a {name}_a_n {name}_b {name}_b_n {name}_clk {name}_y {name}_y_n {name}_vdd 0 {gate}",
-            f"c{name}_y {name}_y 0 {load_ff:g}f",
-            f"c{name}_y_n {name}_y_n 0 {load_ff:g}f",
-        ]
+        lines += gate_lines(gate, f"{name}_vdd", load_ff)
     # The dynamic nodes of the domino drivers stall the default charge tolerance at clock edges
     lines += ["", ".option chgtol=1e-16", f".tran 20p {stop:g}n", ""]
 

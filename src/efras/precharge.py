@@ -11,12 +11,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .energy import GATES, PAIRS, gate_lines, tag
 from .ngspice import SimulationError, printed_figures
 from .study import StudyError, bits, read_pin_capacitances
 
-GATES = ("SABL_AND2", "CRSABL_AND2")
 OUTPUTS = ("y", "y_n")
-PAIRS = ("a", "a_n", "b", "b_n")
 LIBERTY_FILES = ("lib/efras_tt_1p20V_27C.lib", "lib/efras_ss_hot_1p08V_125C.lib")
 
 # Cycle of 50 ns: CLK low (precharge) for the first half, high (evaluation) for the second. Each operand is set
@@ -37,10 +36,6 @@ HIGH_FRACTION = 0.9
 
 class PrechargeError(SimulationError):
     """The precharge bench's input or output can't give a figure."""
-
-
-def tag(gate):
-    return gate.lower()
 
 
 # Loads from the Liberty
@@ -105,11 +100,7 @@ def deck(loads, sequence=SEQUENCE, command="python -m efras.precharge deck"):
         lines += ["", f"* {gate}: {loads[gate]:g} fF on each output",
                   f"x{name}_clock {name}_clk clk_b vdd 0 sg13g2_inv_1"]
         lines += [f"x{name}_{pair} {name}_{pair} d_{pair} vdd 0 sg13g2_buf_1" for pair in PAIRS]
-        lines += [
-            f"x{name} {name}_a {name}_a_n {name}_b {name}_b_n {name}_clk {name}_y {name}_y_n vdd 0 {gate}",
-            f"c{name}_y {name}_y 0 {loads[gate]:g}f",
-            f"c{name}_y_n {name}_y_n 0 {loads[gate]:g}f",
-        ]
+        lines += gate_lines(gate, "vdd", loads[gate])
     # The default charge tolerance stalls the step at the clock edges of the extracted gates
     lines += ["", ".option chgtol=1e-16", f".tran 20p {stop:g}n", ""]
 
