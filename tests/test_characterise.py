@@ -307,6 +307,29 @@ def test_energy_is_taken_whole_from_the_run_of_greater_total():
         assert values[2][1] == {"total": 3e-15, "supplies": {"VDD": 4e-15}, "load": 1e-15}
 
 
+def test_history_runs_apart_and_the_measured_cycle_starts_from_its_end():
+    sabl = cell("SABL_AND2")
+    arc = next(arc for arc in ch.find_arcs(sabl) if (arc.pin, arc.output) == ("B", "Y_N"))
+    plan = ch.arc_plan(sabl, arc, arc.rise_states[0], 0.04, 0.004, {"A": 1, "A_N": 0, "B": 1, "B_N": 0})
+    before, measured = ch.split_plan(plan)
+    cut = plan.history_ns - ch.SETTLE_NS
+    assert before.stop_ns == pytest.approx(cut) and all(step.at_ns < cut for step in before.steps)
+    assert [(step.pin, step.rise) for step in before.steps] == [("CLK", True), ("CLK", False), ("A", False),
+                                                               ("B", False), ("A_N", True)]
+    # The measured cycle begins as after an unlimited precharge: side inputs set, CLK rising SETTLE_NS in
+    assert measured.initial == {"A": 0, "A_N": 1, "B": 0, "B_N": 0, "CLK": 0}
+    assert measured.steps[0].pin == "CLK" and measured.steps[0].at_ns == pytest.approx(ch.SETTLE_NS)
+    assert measured.stop_ns == pytest.approx(plan.stop_ns - cut)
+    start, stop = plan.windows["rise"]
+    assert measured.windows["rise"] == pytest.approx((start - cut, stop - cut))
+    # From there on the steps are those of the same cycle after an unlimited precharge
+    unlimited = ch.arc_plan(sabl, arc, arc.rise_states[0], 0.04, 0.004)
+    assert [(step.pin, step.rise, round(step.at_ns, 9)) for step in measured.steps] == \
+        [(step.pin, step.rise, round(step.at_ns, 9)) for step in unlimited.steps]
+    with pytest.raises(ch.CharacterisationError, match="no history"):
+        ch.split_plan(unlimited)
+
+
 def test_static_cell_has_no_history_to_run():
     lsdn = cell("LSDN_X1")
     arc = ch.find_arcs(lsdn)[0]

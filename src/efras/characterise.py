@@ -53,6 +53,9 @@ SETTLE_NS = 1.0
 PRECHARGE_NS = 25.0
 HISTORY_DROP_NS = 1.0
 HISTORY_SIDE_NS = 10.0
+# The history runs on its own at a coarser step, and the measured cycle starts from the node voltages it leaves,
+# SETTLE_NS before the measured cycle's first step
+HISTORY_MAX_STEP_NS = 0.1
 PHASE_NS = 2.0
 PHASE_NS_SLOW = {"LSUP_X1": 5.0}
 SETUP_NS = 1.5
@@ -459,8 +462,12 @@ def deck_header(title, root, corner, netlist):
     return lines
 
 
-def write_deck(folder, root, cell, corner, netlist, initial, steps, loads, stop_ns, probes):
-    """A transient of the cell from the initial input state through the steps, writing wave.txt."""
+def write_deck(folder, root, cell, corner, netlist, initial, steps, loads, stop_ns, probes, max_step_ns=MAX_STEP_NS,
+               levels=None):
+    """A transient of the cell from the initial input state through the steps, writing wave.txt.
+
+    levels: node voltages to start from, set by .ic on the operating point that begins the transient.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder, root)
@@ -475,7 +482,8 @@ def write_deck(folder, root, cell, corner, netlist, initial, steps, loads, stop_
         lines.append(f"cload_{pin} {pin} 0 {load:g}p")
     ports = netlist_ports(netlist, cell.name)
     lines.append(f"xdut {' '.join(ports)} {cell.name}")
-    lines.append(f".tran 0.001n {stop_ns:g}n 0 {MAX_STEP_NS:g}n")
+    lines += [f".ic {node}={value:.9g}" for node, value in (levels or {}).items()]
+    lines.append(f".tran 0.001n {stop_ns:g}n 0 {max_step_ns:g}n")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
               f"wrdata wave.txt {' '.join(probes)}", ".endc", ".end"]
     deck = folder / "run.sp"
@@ -510,11 +518,27 @@ def simulate(deck):
 
 @dataclass
 class Plan:
-    """Steps of one arc transient and the windows of its measured edges."""
+    """Steps of one arc transient and the windows of its measured edges; history_ns > 0 where an earlier
+    evaluation and its precharge come first and end there."""
     initial: dict
     steps: list
     stop_ns: float
     windows: dict
+    history_ns: float = 0.0
+
+
+def split_plan(plan):
+    """The history of a plan up to SETTLE_NS before its measured cycle, and the rest from there, shifted to 0."""
+    cut = plan.history_ns - SETTLE_NS
+    if not plan.history_ns or any(cut < step.at_ns < plan.history_ns for step in plan.steps):
+        raise CharacterisationError("the plan has no history that ends SETTLE_NS before its measured cycle")
+    history = Plan(plan.initial, [step for step in plan.steps if step.at_ns < cut], cut, {})
+    measured = Plan(state_at(plan, cut),
+                    [Step(step.pin, step.at_ns - cut, step.rise, step.slew_ns) for step in plan.steps
+                     if step.at_ns >= cut],
+                    plan.stop_ns - cut,
+                    {edge: (start - cut, stop - cut) for edge, (start, stop) in plan.windows.items()})
+    return history, measured
 
 
 def phase_ns(cell, load_pf):
@@ -557,6 +581,7 @@ def arc_plan(cell, arc, side, slew_ns, load_pf, history=None):
         steps += [Step(pin, moment + HISTORY_SIDE_NS, True, SIDE_SLEW_NS)
                   for pin, value in side.items() if value and pin != cell.clock]
         moment += PRECHARGE_NS
+    history_ns = moment if history is not None else 0.0
     if arc.pin == cell.clock:
         for edge, rise in (("rise", True), ("fall", False)):
             steps.append(Step(cell.clock, moment, rise, slew_ns))
@@ -575,7 +600,7 @@ def arc_plan(cell, arc, side, slew_ns, load_pf, history=None):
         raised.append(arc.pin)
     steps += [Step(pin, moment, False, SIDE_SLEW_NS) for pin in raised]
     moment += SETUP_NS
-    return Plan(initial, steps, moment + END_NS, windows)
+    return Plan(initial, steps, moment + END_NS, windows, history_ns)
 
 
 def output_edge(arc, edge):
@@ -681,6 +706,8 @@ class Job:
     plan: Plan
     load_pf: float
     leakage: dict
+    # Where the plan has a history: its deck, the nodes kept from its end and a writer of the measured deck
+    history: tuple = None
 
 
 def arc_job(root, out, cell, corner, arc, side, slew_index, load_index, tag, leakage, history=None):
@@ -690,13 +717,32 @@ def arc_job(root, out, cell, corner, arc, side, slew_index, load_index, tag, lea
     folder = Path(out) / corner.name / cell.name / f"{arc.pin}_{arc.output}_{tag}_s{slew_index}_l{load_index}"
     # Every output carries the load, as a dual-rail gate drives both rails alike
     loads = {output: load for output in cell.outputs}
-    deck = write_deck(folder, root, cell, corner, NETLIST.format(cell=cell.name), plan.initial, plan.steps,
-                      loads, plan.stop_ns, probes(cell))
-    return Job(folder, deck, cell, corner, arc, plan, load, leakage)
+    netlist = NETLIST.format(cell=cell.name)
+    if not plan.history_ns:
+        deck = write_deck(folder, root, cell, corner, netlist, plan.initial, plan.steps, loads, plan.stop_ns,
+                          probes(cell))
+        return Job(folder, deck, cell, corner, arc, plan, load, leakage)
+
+    before, measured = split_plan(plan)
+    nodes = [f"v(xdut.{node})" for node in inner_nodes(netlist, cell.name)]
+    nodes += [f"v({output})" for output in cell.outputs]
+    history_deck = write_deck(folder / "history", root, cell, corner, netlist, before.initial, before.steps, loads,
+                              before.stop_ns, nodes, HISTORY_MAX_STEP_NS)
+
+    def measured_deck(levels):
+        return write_deck(folder, root, cell, corner, netlist, measured.initial, measured.steps, loads,
+                          measured.stop_ns, probes(cell), levels=levels)
+
+    return Job(folder, None, cell, corner, arc, measured, load, leakage, (history_deck, nodes, measured_deck))
 
 
 def run_job(job):
-    waveforms = simulate(job.deck)
+    deck = job.deck
+    if job.history:
+        history_deck, nodes, measured_deck = job.history
+        waveforms = simulate(history_deck)
+        deck = measured_deck({node: waveforms[node][-1] for node in nodes})
+    waveforms = simulate(deck)
     return measure_point(job.cell, job.corner, job.arc, job.plan, job.load_pf, waveforms, job.leakage)
 
 
