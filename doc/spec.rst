@@ -1,7 +1,7 @@
 Specification results
 =====================
 
-The specification's limits and the two CI corners are locked in ``signoff/efras.limits.toml``, which ``signoff/efras.toml`` includes first. You never edit that file. A limit that a study shows to be wrong stays in force and its miss stands in ``signoff/pending`` with the reason. The locked file also holds ``delay_ratio_tt`` and ``delay_ratio_ss_hot`` (1.45 and 1.50), the limits that the schematic study below fixed before layout, and a twin of every energy, charge-sharing, level-shifter switching and isolation row, named NAME_corner, that runs at the corner's own temperature, so tt also runs at 27 C. ``signoff/efras.toml`` holds only the project's own rows: ``LSUP_X4_switch``, whose time limit at 15 pF waits for the LSUP_X4 study, and the LSUP_X1 power-up rows, whose limits are given with their results.
+The specification's limits and the two CI corners are locked in ``signoff/efras.limits.toml``, which ``signoff/efras.toml`` includes first. You never edit that file. A limit that a study shows to be wrong stays in force and its miss stands in ``signoff/pending`` with the reason. The locked file also holds ``delay_ratio_tt`` and ``delay_ratio_ss_hot`` (1.45 and 1.50), the limits that the schematic study below fixed before layout, and a twin of every energy, charge-sharing, level-shifter switching and isolation row, named NAME_corner, that runs at the corner's own temperature, so tt also runs at 27 C. ``signoff/efras.toml`` holds only the project's own rows: ``LSUP_X4_switch``, whose time limit at 15 pF waits for the LSUP_X4 study, the LSUP_X1 power-up rows, whose limits are given with their results, and the two AND2 rows of the largest output load (Largest output load of the AND2 gates).
 
 ``signoff`` runs each bench of ``benches/`` on the extracted netlists at every CI corner and at every point of a row's ``at`` key. The rows below are the ones whose cells are built. The rows of cells and benches not built yet stand in ``signoff/pending``.
 
