@@ -299,7 +299,7 @@ Every kind of figure the benches print is compared at one point with a second si
      - ss_hot, -40 C
      - 1 and 1
      - 1 and 1
-     - five cycles on ideal 40 ps ramps in place of the kit drivers, each output taken as its highest over the last 200 ps before CLK rises. Judged with the rails exchanged it gives 0 and 0, and with 40 fF on CRSABL_AND2 it fails that gate
+     - five cycles on ideal 40 ps ramps in place of the kit drivers, at a step of at most 100 ps, each output taken as its highest over the last 200 ps before CLK rises. Judged with the rails exchanged it gives 0 and 0, and with 40 fF on CRSABL_AND2 over two cycles it fails that gate
 
 The figures were printed by ``pytest -s tests/test_bench_crosscheck.py`` after the same ``make test`` run, and the rows of the two AND2 gates and the delay ratio again on 2026-12-21 after the sign-off run of ``.ci/run`` on a clean clone of 5c85f91, with the 14-site CRSABL_AND2. The test also runs ``tests/cases/crosscheck_ls_switch_other_edge.sp``, a copy of the ls_switch deck that takes each delay on the opposite edge of A. It gave 1.1256 ns for the rise and 0.1630 ns for the fall, and the test passes only because neither agrees with the bench. The LSUP_X1 figures were printed the same way after the ``make test`` run of 2026-12-20, and its deck takes each delay on the opposite edge too, giving 1.4223 ns for the rise and 1.0150 ns for the fall, which the test must also see disagree.
 
@@ -565,7 +565,7 @@ Characterisation
      - CLK 2.88 fF, data 0.82 to 1.00 fF
      - 417 pW
 
-``signoff run signoff/efras.toml`` on the files of 2026-12-20 passed every logic, liberty and arcs item of the five cells at both corners (29, 63 and 204 items, the others belonging to cells not built yet), and rebuilt holds the committed Liberty and Verilog equal to the ones CI builds. With CRSABL_AND2's rising delays taken after an evaluation and 25 ns of precharge, ``signoff run signoff/efras.toml --only arcs,liberty,rebuilt`` on 2026-12-21 passes every liberty and rebuilt item and every arcs item but six rising delays of CRSABL_AND2, where the table lies 5.4% to 10.1% above the check's re-simulation. The check starts every arc from the DC operating point, the unlimited precharge, so those six stand in ``signoff/pending`` with a reason that starts with 'tool:'. ``tests/test_liberty_history.py`` re-simulates two ss_hot points after an evaluation of the other output and 25 ns of precharge, with its own deck: B_N to Y_N at 10 ps and 1 fF gives 503.6 ps against 503.5 ps in the table (452.3 ps before), and CLK to Y 572.4 ps against 572.9 ps (538.0 ps before). The accuracy figures that follow were read from the run before the 14-site CRSABL_AND2 layout and were not read again for this one. In arcs, every delay lies within 1.3% of ngspice's delay in the slowest side state that the arc allows, except LSDN_X1's near-zero point below (1.29 ps against 1.22 ps). Every slew lies within 2.2%, each energy within 4.2% and each leakage state within 0.2%, and each pin capacitance within the range that ngspice gives. The check simulates each delay in every side state that the arc allows, while the tables hold only the state that was slowest at 40 ps and 4 fF. ``tests/test_characterise.py`` compares LSDN_X1 at tt, 40 ps and 4 fF with a second deck that measures by ngspice's own ``.meas`` lines (``tests/cases/characterise_lsdn_point.sp``). After the stacking fix the characteriser gives 63.88 ps and 423.18 ps against 63.88 ps and 423.18 ps, and 0.938 fJ and 9.886 fJ against 0.938 fJ and 9.914 fJ. The test holds them within 3%, and the two edges differ by a factor of 6.6 in delay and 10.5 in energy, so a swapped edge or a factor of 2 fails it.
+``signoff run signoff/efras.toml`` on the files of 2026-12-20 passed every logic, liberty and arcs item of the five cells at both corners (29, 63 and 204 items, the others belonging to cells not built yet), and rebuilt holds the committed Liberty and Verilog equal to the ones CI builds. With CRSABL_AND2's rising delays taken after an evaluation and 25 ns of precharge, ``signoff run signoff/efras.toml --only arcs,liberty,rebuilt`` on 2026-12-21 passes every liberty and rebuilt item and every arcs item but six rising delays of CRSABL_AND2, where the table lies 5.4% to 10.1% above the check's re-simulation. The check starts every arc from the DC operating point, the unlimited precharge, so those six stand in ``signoff/pending`` with a reason that starts with 'tool:'. ``tests/test_liberty_history.py`` re-simulates two ss_hot points after an evaluation of the other output and 25 ns of precharge, with its own deck: B_N to Y_N at 10 ps and 1 fF gives 503.0 ps against 503.5 ps in the table (452.3 ps before), and CLK to Y 571.8 ps against 572.9 ps (538.0 ps before). The accuracy figures that follow were read from the run before the 14-site CRSABL_AND2 layout and were not read again for this one. In arcs, every delay lies within 1.3% of ngspice's delay in the slowest side state that the arc allows, except LSDN_X1's near-zero point below (1.29 ps against 1.22 ps). Every slew lies within 2.2%, each energy within 4.2% and each leakage state within 0.2%, and each pin capacitance within the range that ngspice gives. The check simulates each delay in every side state that the arc allows, while the tables hold only the state that was slowest at 40 ps and 4 fF. ``tests/test_characterise.py`` compares LSDN_X1 at tt, 40 ps and 4 fF with a second deck that measures by ngspice's own ``.meas`` lines (``tests/cases/characterise_lsdn_point.sp``). After the stacking fix the characteriser gives 63.88 ps and 423.18 ps against 63.88 ps and 423.18 ps, and 0.938 fJ and 9.886 fJ against 0.938 fJ and 9.914 fJ. The test holds them within 3%, and the two edges differ by a factor of 6.6 in delay and 10.5 in energy, so a swapped edge or a factor of 2 fails it.
 
 Three properties of the cells show in the tables and matter when you use them:
 

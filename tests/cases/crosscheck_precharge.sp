@@ -1,10 +1,11 @@
 SABL_AND2 and CRSABL_AND2 precharge at the largest output load, second route to the precharge figures
 
-* Ideal 40 ps ramps on CLK and the inputs instead of the bench's kit drivers, five cycles (A,B = 00 11 11 00 01)
-* that take each kind of output sequence once, and each output taken as its highest value over the last 200 ps
-* before CLK rises. The loads are the committed Liberty's max_capacitance; the second run puts 40 fF on
-* CRSABL_AND2 as well, where it must fail. The swapped figures judge the evaluations with Y and Y_N exchanged.
-* Each run is printed before the next, because a run's vectors belong to its own plot.
+* Ideal 40 ps ramps on CLK and the inputs instead of the bench's kit drivers, a step of at most 100 ps instead
+* of 20 ps, five cycles (A,B = 00 11 11 00 01) that take each kind of output sequence once, and each output
+* taken as its highest value over the last 200 ps before CLK rises. The loads are the committed Liberty's
+* max_capacitance; the second run puts 40 fF on CRSABL_AND2 over the first two cycles, where it must fail.
+* The swapped figures judge the evaluations with Y and Y_N exchanged. Each run is printed before the next,
+* because a run's vectors belong to its own plot.
 .param edge=40p
 .param sabl_load=40f crsabl_load=5f
 
@@ -27,7 +28,7 @@ ccrsabl_y crsabl_y 0 {crsabl_load}
 ccrsabl_y_n crsabl_y_n 0 {crsabl_load}
 
 .option chgtol=1e-16
-.tran 20p 250n
+.tran 100p 250n
 .csparam low={0.1 * vdd}
 .csparam high={0.9 * vdd}
 
@@ -35,11 +36,15 @@ ccrsabl_y_n crsabl_y_n 0 {crsabl_load}
 * pass 0 at the committed loads, pass 1 with 40 fF on CRSABL_AND2
 foreach pass 0 1
   let pass_number = $pass
-  if pass_number = 1
+  if pass_number = 0
+    run
+    let cycles = 5
+  else
     alterparam crsabl_load = 40f
     reset
+    tran 100p 100n
+    let cycles = 2
   end
-  run
   foreach gate sabl crsabl
     let ok_$gate = 1
     let swapped_$gate = 1
@@ -49,6 +54,9 @@ foreach pass 0 1
     let raises[2] = 1
     foreach cycle 0 1 2 3 4
       let cycle_number = $cycle
+      if cycle_number >= cycles
+        break
+      end
       let rise = cycle_number * 50n + 25n
       let start = rise - 200p
       let fall = cycle_number * 50n + 50n

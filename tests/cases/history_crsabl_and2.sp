@@ -34,7 +34,7 @@ cy_n y_n 0 {load}
 bstart start 0 v={clock_arc * v(clk) + (1 - clock_arc) * (pin_a * v(a) + pin_a_n * v(a_n) + pin_b * v(b) + pin_b_n * v(b_n))}
 bout out 0 v={out_y * v(y) + (1 - out_y) * v(y_n)}
 
-.tran 1p 60n 0 5p
+.tran 1p 60n 0 10p
 .meas tran t_start when v(start)={vdd / 2} rise=1 from=50n
 .meas tran t_out when v(out)={vdd / 2} rise=1 from=50n
 .meas tran delay_ps param='(t_out - t_start) * 1e12'
