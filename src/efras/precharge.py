@@ -8,7 +8,6 @@ above 90% of VDD and the other below 10%.
 import argparse
 import os
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 from .energy import GATES, PAIRS, gate_lines, tag
@@ -120,16 +119,8 @@ def deck(loads, sequence=SEQUENCE, command="python -m efras.precharge deck"):
 
 # Figures
 
-@dataclass(frozen=True)
-class Cycle:
-    index: int
-    operands: int
-    precharged: bool
-    evaluated: bool
-
-
 def gate_cycles(figures, gate, sequence=SEQUENCE, source="precharge bench"):
-    """Each cycle's verdict, and the highest output as CLK rises, in V."""
+    """Whether each cycle precharged and evaluated, and the highest output as CLK rises, in V."""
     def value(name):
         if name not in figures:
             raise PrechargeError(f"{source}: figure {name} missing")
@@ -147,7 +138,7 @@ def gate_cycles(figures, gate, sequence=SEQUENCE, source="precharge bench"):
         raised, other = ("y", "y_n") if operands == 0b11 else ("y_n", "y")
         precharged = all(level < low for level in at_rise.values())
         evaluated = at_fall[raised] > high and at_fall[other] < low
-        cycles.append(Cycle(cycle, operands, precharged, evaluated))
+        cycles.append(precharged and evaluated)
         top = max(at_rise.values())
         highest = top if highest is None else max(highest, top)
     return cycles, highest
@@ -158,7 +149,7 @@ def figures_of(figures, sequence=SEQUENCE, source="precharge bench"):
     printed = {}
     for gate in GATES:
         cycles, highest = gate_cycles(figures, gate, sequence, source)
-        failed = sum(1 for cycle in cycles if not (cycle.precharged and cycle.evaluated))
+        failed = cycles.count(False)
         name = tag(gate)
         printed[f"{name}_ok"] = 0 if failed else 1
         printed[f"{name}_failed_cycles"] = failed
