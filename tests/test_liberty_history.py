@@ -56,6 +56,14 @@ def test_agreement_just_either_side_of_its_bound(table, simulated, expected):
     assert agrees(table, simulated) is expected
 
 
+def test_table_reader_refuses_a_missing_arc_or_file(cases):
+    # The load reader's case has CRSABL_AND2's outputs but no timing group
+    with pytest.raises(AssertionError, match="0 timing groups from B_N to Y_N"):
+        table_delay_ps(cases / "precharge_loads.lib", "B_N", "Y_N", 0, 0)
+    with pytest.raises(FileNotFoundError):
+        table_delay_ps(cases / "missing.lib", "B_N", "Y_N", 0, 0)
+
+
 @pytest.mark.parametrize("pin, output, side, history, slew_index, load_index", POINTS,
                          ids=[f"{point[0]}_{point[1]}" for point in POINTS])
 def test_table_is_not_faster_than_after_a_25_ns_precharge(tmp_path, pin, output, side, history, slew_index,
