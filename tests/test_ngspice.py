@@ -3,7 +3,7 @@
 import pytest
 
 from efras.kit import kit_root
-from efras.ngspice import Conditions, SimulationError, figure, printed_figures, run_deck, write_run
+from efras.ngspice import Conditions, SimulationError, figure, printed_figures, run_deck, run_log_figures, write_run
 
 
 # Figures printed by a deck
@@ -69,3 +69,12 @@ def test_deck_figures_can_be_narrowed_to_names(cases, tmp_path, tt_point):
     figures = run_deck(cases / "crosscheck_divider.sp", [], tt_point, tmp_path, kit_root(), names=["mid_mv"])
     assert set(figures) == {"mid_mv"}
     assert run_deck(cases / "crosscheck_divider.sp", [], tt_point, tmp_path, kit_root(), names=["other"]) == {}
+
+
+def test_run_log_is_read_from_the_signoff_folder_or_refused(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("alpha = 1.5\nbeta = -2e-3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures, path = run_log_figures()
+    assert figures == {"alpha": 1.5, "beta": -2e-3} and path == tmp_path / "run.log"
+    with pytest.raises(SimulationError, match="bench output missing"):
+        run_log_figures(tmp_path / "other.log")

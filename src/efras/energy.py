@@ -2,12 +2,10 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from .ngspice import SimulationError, figure, printed_figures
+from .ngspice import SimulationError, figure, run_log_figures
 from .study import CYCLE_SUM_TOLERANCE, ENERGY_SEQUENCE, EnergyStatistics, StudyError, bits, energy_statistics
 from .study import gate_energy as study_gate_energy
 from .study import ratio as study_ratio
@@ -285,10 +283,8 @@ def main(argv=None):
         sys.stdout.write(deck())
         return 0
 
-    path = Path(args.run_log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log")
-    if not path.is_file():
-        raise EnergyError(f"bench output missing: {path}")
-    printed = figures_of(printed_figures(path.read_text(), path.name), path.name)
+    figures, path = run_log_figures(args.run_log)
+    printed = figures_of(figures, path.name)
     if args.action == "plot":
         if not args.out:
             raise EnergyError("plot needs --out")

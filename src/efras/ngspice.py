@@ -1,6 +1,7 @@
 """ngspice runner and figure reader."""
 
 import math
+import os
 import re
 import subprocess
 from dataclasses import dataclass, field
@@ -111,6 +112,14 @@ def printed_figures(output, source="ngspice output", names=None):
             raise SimulationError(f"{source} prints {name} twice with different values")
         figures[name] = value
     return figures
+
+
+def run_log_figures(path=None):
+    """Figures of a bench's ngspice output, for a post-script: the given file or $SIGNOFF_DIR/run.log."""
+    path = Path(path or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log")
+    if not path.is_file():
+        raise SimulationError(f"bench output missing: {path}")
+    return printed_figures(path.read_text(), path.name), path
 
 
 def figure(figures, name, source="ngspice output"):

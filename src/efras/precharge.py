@@ -6,16 +6,13 @@ above 90% of VDD and the other below 10%.
 """
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 from .energy import GATES, PAIRS, gate_lines, tag
-from .ngspice import SimulationError, printed_figures
-from .study import StudyError, bits, read_pin_capacitances
+from .ngspice import SimulationError, run_log_figures
+from .study import LIBERTY_FILES, StudyError, bits, read_pin_capacitances
 
 OUTPUTS = ("y", "y_n")
-LIBERTY_FILES = ("lib/efras_tt_1p20V_27C.lib", "lib/efras_ss_hot_1p08V_125C.lib")
 
 # Cycle of 50 ns: CLK low (precharge) for the first half, high (evaluation) for the second. Each operand is set
 # 10 ns into the precharge and dropped 1 ns after CLK falls, as the characteriser holds its side inputs.
@@ -26,7 +23,7 @@ DROP_NS = 1
 EDGE_NS = 0.05
 
 # Operands A,B of the 13 cycles. Cycle 0 starts from the DC point; every later evaluation follows one that raised
-# the other output or the same one, each of the four kinds at least twice.
+# the other output or the same one, and each of the four kinds occurs (Y after Y once, the others two to five times).
 SEQUENCE = (0b00, 0b11, 0b11, 0b01, 0b10, 0b11, 0b00, 0b11, 0b10, 0b00, 0b11, 0b01, 0b11)
 
 LOW_FRACTION = 0.1
@@ -172,10 +169,8 @@ def main(argv=None):
         sys.stdout.write(deck(max_loads(args.liberty or LIBERTY_FILES)))
         return 0
 
-    path = Path(args.run_log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log")
-    if not path.is_file():
-        raise PrechargeError(f"bench output missing: {path}")
-    for name, value in figures_of(printed_figures(path.read_text(), path.name), source=path.name).items():
+    figures, path = run_log_figures(args.run_log)
+    for name, value in figures_of(figures, source=path.name).items():
         print(f"{name} = {value:.6g}")
     return 0
 
